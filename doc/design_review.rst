@@ -1,0 +1,158 @@
+.. ============================================================================
+.. design_review.rst
+.. Findings against the plan and their coverage
+.. ============================================================================
+
+Howlo design review
+===================
+
+1 Findings
+----------
+
+The plan was reviewed against the specification before design work started.
+Each finding was worked as a concrete failing case. The table below gives the
+case, its severity, the fix taken and the bench, test or run that covers it.
+Where a finding is not yet covered, the table says so and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The margin in impedance form has two roots or none when a low-Q core
+       sits across a parallel tank, and a failed measure keeps its old value,
+       so a dead oscillator could pass.
+     - high
+     - Admittance form, margin -Re Y_core / Re Y_tank at the single root of
+       Im(Y_core + Y_tank). The search fails on no root or on several.
+     - ``zact`` bench through ``howlo.measure.single_root``, whose tests
+       include a window with no root and one with two roots. The transient
+       growth in ``tran`` is the cross-check.
+   * - R2
+     - With the core at 20 % of the tank the margin at code 15, ss, 1.62 V,
+       125 C came to 0.6 to 1.1.
+     - high
+     - Core sized at code 15 and the slow corner. Eight devices a side,
+       12 mA tails, C1 = 80 fF and C2 = 120 fF.
+     - ``zact`` (row negres, 30 samples at every corner). Not met at the slow
+       corner yet, so the row is pending with its best figure. Code-switched
+       tail legs are the next lever.
+   * - R3
+     - A single sg13_lv switch to ground cannot reach an on-state Q of 8.
+     - high
+     - One differential switch per bit between the two bottom plates. The
+       single-switch .ac at ss, 125 C gave Q_on = 5.7 and Con/Coff = 1.68
+       before sizing.
+     - ``bankq`` bench (q_on_lsb, ratio_lsb) at every corner.
+   * - R4
+     - At -40 C the junction's built-in voltage rises, a fixed vvb loses
+       forward bias and neighbouring codes overlap too little.
+     - high
+     - vvb is referred to a Vbe and falls about 1.8 mV/K.
+     - ``tailop`` bench (v_vvb at every corner). The coverage row is judged
+       at -40 C and 125 C.
+   * - R5
+     - The varactor's Vce equals its Vcb and reached 1.69 V at ff.
+     - high
+     - The varactors are in the stress bench.
+     - ``stress`` bench, which scans every npn13G2 of the expanded netlist.
+   * - R6
+     - A common-mode oscillation is unguarded, because no bench would excite
+       it.
+     - high
+     - Centre tap through about 75 ohm of rppd, coupled half coils, an
+       even-mode margin row and an even-mode start that must decay.
+     - ``zact`` (cm_margin, own row below 0.8) and ``tran`` (cm_decay, own
+       row below 0.5).
+   * - R7
+     - The switch gate at the pin voltage puts 1.32 V from gate to bulk at ff.
+     - medium
+     - Gate fed through an rppd divider of 0.970.
+     - ``stress`` bench (lv_max_v over every terminal pair).
+   * - R8
+     - A swing of about 0.7 V forward-biases the varactor, eats tail headroom
+       and pulls the large-signal frequency 5 to 10 % below f_ss.
+     - medium
+     - Band edges at codes 0 and 15 are corrected by transient, and the band
+       selection reads transients.
+     - ``coverage`` and ``bandsel`` benches. The swing is still 0.5 to 0.65 V
+       per side at typical, which is open (see failures).
+   * - R9
+     - A trim that ignores temperature mispredicts the band edges by up to
+       1.5 GHz at 125 C.
+     - medium
+     - ``howlo.trim`` takes ``--temp`` and ``--vdd``.
+     - ``tests/test_trim.py`` (temperature and supply change the answer) and
+       ``bandsel``, which passes the corner's temperature and supply.
+   * - R10
+     - About 60 transients at the planned step and length exceed 30 minutes
+       on 8 cores.
+     - medium
+     - Trapezoidal steps of 0.2 ps, at most three transients a bench job,
+       vtune stepped inside one transient, a 10 % zact window.
+     - Measured run times in the README. The extracted transient is not
+       timed yet, because nothing is drawn.
+   * - R11
+     - A 1 mV ``.ic`` across the coil is held by 0.44 mA of coil current and
+       kicks the tank by about 8 mV.
+     - low
+     - The 1 mV differential start sits on the core emitters, which have no
+       DC path across the tank, so the coil starts at its operating current.
+     - ``benches/macro.inc`` and ``benches/split.inc``, used by every
+       transient.
+   * - R12
+     - The tank shares summed to 89 %.
+     - low
+     - The coil is set from the simulated tank, not from the shares.
+     - ``zact`` and ``tran`` frequencies.
+   * - R13
+     - With 0.1 V of degeneration the tail's Vce at the trough is 0.27 V at
+       ss_cold.
+     - low
+     - Degeneration of 0.05 to 0.08 V.
+     - ``tailop`` bench (vce_tail_min_v at ss_cold).
+
+2 Second review
+---------------
+
+A second reading of the plan found three further cases. They are kept here
+with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Rows that the specification sets on the extracted layout are judged
+       on the schematic, so a layout with 14 % wire capacitance in place of
+       8 % could lose coverage while the row passes.
+     - high
+     - Nothing is drawn yet. The layout rows of each drawn block and the
+       extracted re-simulation stand in ``signoff/pending``.
+     - Not covered yet (pending).
+   * - S2
+     - The tuning budget omits the 5 to 10 % large-signal drop, so no code
+       reaches 77 GHz at wcs and 125 C.
+     - high
+     - The coil is set from transients, not from f_ss, and the band edges
+       at codes 0 and 15 are corrected by transient.
+     - ``coverage`` and ``bandsel``. The drop was 4 to 7 % at typical.
+   * - S3
+     - The stress bench ran only codes 0 and 15. At code 1 the tank swing is
+       near its code 0 value while bit 0 is on, which puts the most voltage
+       on a closed switch.
+     - medium
+     - Code 1 is in the stress bench, and vsw of 0.1 V keeps the lowest
+       plate above 0.05 V.
+     - ``stress`` bench at codes 0, 1 and 15.

@@ -1,0 +1,192 @@
+# =============================================================================
+# bench.py
+# Figures from the bench decks' output files
+# =============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+from howlo.measure import (MeasureError, cycle_peaks, frequency, margin_at_root,
+                           pout_dbm, startup_time)
+
+
+class BenchError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# wrdata files
+# -----------------------------------------------------------------------------
+
+def read_wrdata(path, count):
+    """Sweep and `count` real vectors from an ngspice wrdata file."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is not a numeric table ({error})") from None
+    if table.size == 0:
+        raise BenchError(f"{path} is empty")
+    if table.shape[1] != 2 * count:
+        raise BenchError(f"{path} has {table.shape[1]} columns, expected {2 * count}")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds NaN or infinite values")
+    sweep = table[:, 0]
+    for k in range(1, count):
+        if not np.array_equal(table[:, 2 * k], sweep):
+            raise BenchError(f"{path}: vector {k} is on another sweep")
+    return sweep, [table[:, 2 * k + 1] for k in range(count)]
+
+
+def read_admittance(path):
+    """Frequency, Y_core and Y_tank from a zact-style file."""
+    f, (gc, bc, gt, bt) = read_wrdata(path, 4)
+    return f, gc + 1j * bc, gt + 1j * bt
+
+
+# -----------------------------------------------------------------------------
+# zact
+# -----------------------------------------------------------------------------
+
+def even_mode_margin(f, y_core, y_tank):
+    """Largest -Re Y_core / Re Y_tank at every root of Im(Y) and at its least |Im(Y)|."""
+    f = np.asarray(f, dtype=float)
+    if f.size < 3 or np.any(np.diff(f) <= 0):
+        raise BenchError("even-mode sweep is too short or not ascending")
+    if np.any(y_tank.real <= 0):
+        raise BenchError("even-mode tank conductance is not a loss")
+    ratio = -y_core.real / y_tank.real
+    b = (y_core + y_tank).imag
+    points = list(np.nonzero(np.sign(b[:-1]) != np.sign(b[1:]))[0])
+    points += list(np.nonzero(np.sign(b[:-1]) != np.sign(b[1:]))[0] + 1)
+    points.append(int(np.argmin(np.abs(b))))
+    return float(max(ratio[points]))
+
+
+# -----------------------------------------------------------------------------
+# zact (bench)
+# -----------------------------------------------------------------------------
+
+def zact(folder):
+    """Worst odd-mode margin over codes and tuning ends, and the even-mode margin."""
+    figures = []
+    margins = []
+    for code in range(16):
+        for end, name in ((0, "lo"), (1, "hi")):
+            f, y_core, y_tank = read_admittance(os.path.join(folder, f"zact_{code}_{end}.txt"))
+            f_ss, margin = margin_at_root(f, y_core, y_tank)
+            margins.append(margin)
+            if code in (0, 15):
+                figures.append((f"fss_c{code}_{name}_ghz", f_ss / 1e9))
+    figures.append(("margin", min(margins)))
+
+    # The even mode is judged where its susceptance is smallest: at a root
+    # where one exists, else where the tank comes closest to resonance.
+    cm = []
+    for code in (0, 15):
+        f, y_core, y_tank = read_admittance(os.path.join(folder, f"zact_cm_{code}.txt"))
+        cm.append(even_mode_margin(f, y_core, y_tank))
+    figures.append(("cm_margin", max(cm)))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# tran
+# -----------------------------------------------------------------------------
+
+IREF = 200e-6
+TAIL_CYCLES = 50
+
+
+def oscillation(path):
+    """Figures of one transient file: vd, outp, outn, supply current, vdd."""
+    t, (vd, outp, outn, isup, vdd) = read_wrdata(path, 5)
+    f = frequency(t, vd, cycles=TAIL_CYCLES)
+    peaks = cycle_peaks(t, vd)[1]
+    swing = float(np.mean(peaks[-20:])) / 2
+    start = startup_time(t, vd)
+    pout = min(pout_dbm(t, outp, f), pout_dbm(t, outn, f))
+    last = t >= t[-1] - TAIL_CYCLES / f
+    power = float(np.mean(isup[last] * vdd[last]) + IREF * np.mean(vdd[last]))
+    return {"f": f, "swing": swing, "start": start, "pout": pout, "power": power}
+
+
+def even_mode_decay(path):
+    """Largest even-mode deviation in the last half over that of the first tenth."""
+    t, (vc, vd) = read_wrdata(path, 2)
+    settled = vc[t >= 0.9 * t[-1]].mean()
+    deviation = np.abs(vc - settled)
+    first = deviation[t <= 0.1 * t[-1]].max()
+    if first <= 0:
+        raise BenchError("the even-mode start left no deviation")
+    return float(deviation[t >= 0.5 * t[-1]].max() / first)
+
+
+def tran(folder):
+    """Per-code figures, then the worst of each row's figure."""
+    runs = {}
+    for name in sorted(os.listdir(folder)):
+        if name.startswith("tran_") and name[5:-4].isdigit() and name.endswith(".txt"):
+            runs[int(name[5:-4])] = oscillation(os.path.join(folder, name))
+    if not runs:
+        raise BenchError("no transient files tran_CODE.txt")
+    figures = []
+    for code, run in sorted(runs.items()):
+        figures += [(f"f_c{code}_ghz", run["f"] / 1e9),
+                    (f"swing_c{code}_v", run["swing"]),
+                    (f"startup_c{code}_ns", run["start"] * 1e9),
+                    (f"pout_c{code}_dbm", run["pout"])]
+    figures += [("startup_ns", max(run["start"] for run in runs.values()) * 1e9),
+                ("pout_dbm", min(run["pout"] for run in runs.values())),
+                ("power_mw", max(run["power"] for run in runs.values()) * 1e3),
+                ("swing_v", max(run["swing"] for run in runs.values()))]
+    figures.append(("cm_decay", even_mode_decay(os.path.join(folder, "tran_cm.txt"))))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# push
+# -----------------------------------------------------------------------------
+
+PUSH_SUPPLIES = (1.62, 1.98)
+
+
+def push(folder):
+    """Magnitude of df/dVDD between the supply ends, from f_ss."""
+    f_ss = []
+    for supply in PUSH_SUPPLIES:
+        f, y_core, y_tank = read_admittance(os.path.join(folder, f"push_{supply}.txt"))
+        f_ss.append(margin_at_root(f, y_core, y_tank)[0])
+    slope = (f_ss[1] - f_ss[0]) / (PUSH_SUPPLIES[1] - PUSH_SUPPLIES[0])
+    return [("ghz_per_v", abs(slope) / 1e9), ("f_low_ghz", f_ss[0] / 1e9),
+            ("f_high_ghz", f_ss[1] / 1e9)]
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
+
+BENCHES = {"zact": zact, "tran": tran, "push": push}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m howlo.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except (BenchError, MeasureError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

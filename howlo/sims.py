@@ -1,0 +1,252 @@
+# =============================================================================
+# sims.py
+# Command benches: band coverage and band selection
+# =============================================================================
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from howlo.bench import BenchError, read_admittance, read_wrdata
+from howlo.measure import MeasureError, best_band_margin, frequency, margin_at_root
+from howlo.raw import RawError, read_raw
+from howlo.trim import TrimError, select
+
+TARGET = 77e9
+STEP = "0.2p"
+CYCLES = 50
+
+
+# -----------------------------------------------------------------------------
+# Deck assembly and runs
+# -----------------------------------------------------------------------------
+
+def environment():
+    try:
+        return {"dir": os.environ["SIGNOFF_DIR"],
+                "header": os.environ["SIGNOFF_HEADER"],
+                "netlist": os.environ["SIGNOFF_NETLIST"],
+                "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "temp": float(os.environ["SIGNOFF_TEMP"])}
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"signoff environment incomplete ({error})") from None
+
+
+def run_deck(env, name, fixture, control):
+    """Write NAME.sp around the fixture, run ngspice there, fail on any error."""
+    deck = "\n".join([f"{name}", f".include {env['header']}", f".include {env['netlist']}",
+                      f".include {fixture}", ".options method=trap", ".control", control,
+                      ".endc", ".end", ""])
+    path = os.path.join(env["dir"], f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=env["dir"],
+                            capture_output=True, text=True)
+    with open(os.path.join(env["dir"], f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error") or "fatal" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {name}: {(errors or ['exit %d' % result.returncode])[0]}")
+
+
+def start(node_p, node_n):
+    """Set the 1 mV differential start from the operating point."""
+    return "\n".join(["op",
+                      f"let xp = v({node_p})", f"let xn = v({node_n})",
+                      'set xps = "$&xp"', 'set xns = "$&xn"',
+                      "alterparam vep = $xps", "alterparam ven = $xns", "reset"])
+
+
+def transient(code, vtune, vtune_end, tstep, tstop, out, prefix=""):
+    """Control lines for one transient at a code, vtune stepped at tstep."""
+    return "\n".join([f"alterparam code = {code}", f"alterparam vtune = {vtune}",
+                      f"alterparam vtune_end = {vtune_end}", f"alterparam tstep = {tstep}",
+                      "reset", start(f"{prefix}ep", f"{prefix}en"),
+                      f"tran {STEP} {tstop} 0 {STEP}",
+                      f"let vd = v({prefix}tp) - v({prefix}tn)",
+                      f"wrdata {out} vd", "destroy all"])
+
+
+def read_edges(path, tstep):
+    """Frequencies of the 50 cycles before the vtune step and the 50 at the end."""
+    t, (vd,) = read_wrdata(path, 1)
+    before = t < tstep
+    return frequency(t[before], vd[before], CYCLES), frequency(t, vd, CYCLES)
+
+
+# -----------------------------------------------------------------------------
+# coverage
+# -----------------------------------------------------------------------------
+
+EDGE_STEP = 3.2e-9
+EDGE_STOP = 5.6e-9
+
+
+def coverage(env):
+    """Small-signal band edges of all codes, scaled to transients at 0 and 15."""
+    vhi = env["vdd"] - 0.2
+    lines = ["save v(tp) v(tn) v(ep) v(en) i(vip) i(vin)"]
+    for code in range(16):
+        for end, vtune in ((0, 0.2), (1, vhi)):
+            centre = 83e9 - code * (83e9 - 73.5e9) / 15
+            lines += [f"alterparam code = {code}", f"alterparam vtune = {vtune}",
+                      "alterparam vtune_end = {vtune}".replace("{vtune}", str(vtune)),
+                      "reset", f"ac lin 61 {0.9 * centre:.6g} {1.1 * centre:.6g}",
+                      "let vd = v(tp) - v(tn)", "let ic = (i(vip) - i(vin)) / 2",
+                      "let yc = ic / vd", "let yt = (0.5 - ic) / vd",
+                      "let ycr = real(yc)", "let yci = imag(yc)",
+                      "let ytr = real(yt)", "let yti = imag(yt)",
+                      f"wrdata cov_{code}_{end}.txt ycr yci ytr yti", "destroy all"]
+    for code in (0, 15):
+        lines.append(transient(code, 0.2, vhi, EDGE_STEP, EDGE_STOP, f"edge_{code}.txt"))
+    run_deck(env, "coverage", "benches/split.inc", "\n".join(lines))
+
+    small = {}
+    for code in range(16):
+        for end in (0, 1):
+            f, y_core, y_tank = read_admittance(os.path.join(env["dir"], f"cov_{code}_{end}.txt"))
+            small[code, end] = margin_at_root(f, y_core, y_tank)[0]
+
+    # Large-signal over small-signal ratio at each tuning end, linear in code
+    ratio = {}
+    for code in (0, 15):
+        f_lo, f_hi = read_edges(os.path.join(env["dir"], f"edge_{code}.txt"), EDGE_STEP)
+        ratio[code] = (f_lo / small[code, 0], f_hi / small[code, 1])
+    edges = []
+    for code in range(16):
+        share = code / 15
+        r_lo = ratio[0][0] * (1 - share) + ratio[15][0] * share
+        r_hi = ratio[0][1] * (1 - share) + ratio[15][1] * share
+        edges.append((code, small[code, 0] * r_lo, small[code, 1] * r_hi))
+    best, margin = best_band_margin(edges, TARGET)
+    figures = [("margin_ghz", margin / 1e9), ("best_code", best)]
+    for code in (0, 15):
+        figures += [(f"f_c{code}_lo_ghz", edges[code][1] / 1e9),
+                    (f"f_c{code}_hi_ghz", edges[code][2] / 1e9),
+                    (f"ratio_c{code}_lo", ratio[code][0])]
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# bandsel
+# -----------------------------------------------------------------------------
+
+READ_STOP = 3.5e-9
+
+
+def bandsel(env):
+    """Readings at codes 0 and 15, the trim's code, and that code's band."""
+    vmid = env["vdd"] / 2
+    vhi = env["vdd"] - 0.2
+    lines = ["save v(xdut.tp) v(xdut.tn) v(xdut.ep) v(xdut.en)"]
+    for code in (0, 15):
+        lines.append(transient(code, vmid, vmid, 1, READ_STOP, f"read_{code}.txt", "xdut."))
+    run_deck(env, "readings", "benches/macro.inc", "\n".join(lines))
+    readings = {}
+    for code in (0, 15):
+        t, (vd,) = read_wrdata(os.path.join(env["dir"], f"read_{code}.txt"), 1)
+        readings[code] = frequency(t, vd, CYCLES)
+
+    pick = select(readings[0], readings[15], temp=env["temp"], vdd=env["vdd"])
+    code = pick["code"]
+    run_deck(env, "picked", "benches/macro.inc",
+             "save v(xdut.tp) v(xdut.tn) v(xdut.ep) v(xdut.en)\n"
+             + transient(code, 0.2, vhi, EDGE_STEP, EDGE_STOP, "picked.txt", "xdut."))
+    f_lo, f_hi = read_edges(os.path.join(env["dir"], "picked.txt"), EDGE_STEP)
+    margin = best_band_margin([(code, f_lo, f_hi)], TARGET)[1]
+    return [("margin_ghz", margin / 1e9), ("code", code),
+            ("f0_ghz", readings[0] / 1e9), ("f15_ghz", readings[15] / 1e9),
+            ("f_lo_ghz", f_lo / 1e9), ("f_hi_ghz", f_hi / 1e9),
+            ("check_ghz", pick["check_hz"] / 1e9)]
+
+
+# -----------------------------------------------------------------------------
+# stress
+# -----------------------------------------------------------------------------
+
+STRESS_CODES = (0, 1, 15)
+STRESS_STEP = 2.5e-9
+STRESS_STOP = 4.5e-9
+
+
+def devices(listing):
+    """npn13G2 (collector, emitter) and sg13_lv (d, g, s, b) nodes of an expanded listing."""
+    npn, mos = {}, {}
+    for line in listing.splitlines():
+        words = line.split(":", 1)[-1].split()
+        if len(words) < 6:
+            continue
+        name = words[0].lower()
+        if name.startswith("q") and words[6 if len(words) > 6 else 5].lower().startswith("npn13g2"):
+            npn[name] = (words[1].lower(), words[3].lower())
+        elif name.startswith("n") and words[5].lower().startswith("sg13g2_lv_nmos"):
+            mos[name] = tuple(word.lower() for word in words[1:5])
+    return npn, mos
+
+
+def peak(data, a, b):
+    va = data[f"v({a})"] if a != "0" else 0.0
+    vb = data[f"v({b})"] if b != "0" else 0.0
+    return float(np.max(np.abs(va - vb)))
+
+
+def stress(env):
+    """Peak Vce of every npn13G2 and peak voltage across every sg13_lv pair."""
+    run_deck(env, "listing", "benches/macro.inc", "listing e > listing.txt")
+    with open(os.path.join(env["dir"], "listing.txt")) as handle:
+        npn, mos = devices(handle.read())
+    if not npn or not mos:
+        raise BenchError(f"listing holds {len(npn)} npn13G2 and {len(mos)} sg13_lv devices")
+    nodes = sorted({node for pair in npn.values() for node in pair}
+                   | {node for quad in mos.values() for node in quad} - {"0"})
+
+    vhi = env["vdd"] - 0.2
+    lines = ["save " + " ".join(f"v({node})" for node in nodes) + " v(xdut.ep) v(xdut.en)"]
+    for code in STRESS_CODES:
+        lines.append(transient(code, 0.2, vhi, STRESS_STEP, STRESS_STOP, f"stress_{code}.txt",
+                               "xdut.").replace(f"wrdata stress_{code}.txt vd",
+                                                f"write stress_{code}.raw"))
+    run_deck(env, "stress", "benches/macro.inc", "\n".join(lines))
+
+    vce, lv = [], []
+    for code in STRESS_CODES:
+        data = read_raw(os.path.join(env["dir"], f"stress_{code}.raw"))
+        for name, (collector, emitter) in npn.items():
+            vce.append((peak(data, collector, emitter), name, code))
+        for name, quad in mos.items():
+            pairs = [(quad[i], quad[j]) for i in range(4) for j in range(i + 1, 4)]
+            lv.append((max(peak(data, a, b) for a, b in pairs), name, code))
+    worst_vce, worst_lv = max(vce), max(lv)
+    print(f"worst npn13G2 {worst_vce[1]} at code {worst_vce[2]}; "
+          f"worst sg13_lv {worst_lv[1]} at code {worst_lv[2]}", file=sys.stderr)
+    return [("vce_max_v", worst_vce[0]), ("lv_max_v", worst_lv[0]),
+            ("npn_count", len(npn)), ("lv_count", len(mos))]
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
+
+BENCHES = {"coverage": coverage, "bandsel": bandsel, "stress": stress}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m howlo.sims {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](environment())
+    except (BenchError, MeasureError, TrimError, RawError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
