@@ -11,7 +11,9 @@ tailop: operating point, headroom and start-up of the tail block
 vsupply        vdd        0         dc {vdd}  pwl(0 0 100n {vdd})
 iref           vdd        iref      dc 200u   pwl(0 0 100n 200u 1u 200u 1.001u 220u)
 
-xtail          vdd iref ep en vbn vb vvb vsw vdb 0  tail
+* bits 2 and 3 high: all six legs a side on
+vbits          bits         0    dc {vdig}
+xtail          vdd iref ep en vbn vb vvb vsw vdb bits bits 0  tail
 
 *------------------------------------------------------------------------------
 * Core stand-in

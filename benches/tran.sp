@@ -19,6 +19,7 @@ if sel < 0
 else
   set codes = "$&sel"
 end
+echo $codes > tran_codes.txt
 
 * differential start
 foreach c $codes
@@ -50,7 +51,7 @@ set xns = "$&xn"
 alterparam vep = $xps
 alterparam ven = $xns
 reset
-tran 0.2p 1n 0 0.2p
+tran 0.2p 0.5n 0 0.2p
 let vc = (v(xdut.tp) + v(xdut.tn)) / 2
 let vd = v(xdut.tp) - v(xdut.tn)
 wrdata tran_cm.txt vc vd

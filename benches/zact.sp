@@ -22,6 +22,7 @@ if sel < 0
 else
   set codes = "$&sel"
 end
+echo $codes > zact_codes.txt
 
 * odd mode, every code at both tuning ends
 foreach c $codes
@@ -34,8 +35,8 @@ foreach c $codes
       alterparam vtune = $vhis
     end
     reset
-    * expected f_ss, 83 GHz at code 0 to 73.5 GHz at code 15
-    let fc = 83e9 - $c * (83e9 - 73.5e9) / 15
+    * expected f_ss, 81.5 GHz at code 0 to 78 GHz at code 15
+    let fc = 81.5e9 - $c * (81.5e9 - 78e9) / 15
     let fa = 0.9 * fc
     let fb = 1.1 * fc
     ac lin 61 $&fa $&fb

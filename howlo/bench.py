@@ -41,6 +41,20 @@ def read_wrdata(path, count):
     return sweep, [table[:, 2 * k + 1] for k in range(count)]
 
 
+def read_codes(path):
+    """Codes that a deck ran, as it listed them."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    words = open(path).read().split()
+    try:
+        codes = sorted({int(float(word)) for word in words})
+    except ValueError:
+        raise BenchError(f"{path} holds a word that is not a code") from None
+    if not codes or any(code < 0 or code > 15 for code in codes):
+        raise BenchError(f"{path} lists no code or one outside 0 to 15")
+    return codes
+
+
 def read_admittance(path):
     """Frequency, Y_core and Y_tank from a zact-style file."""
     f, (gc, bc, gt, bt) = read_wrdata(path, 4)
@@ -74,7 +88,7 @@ def zact(folder):
     """Worst odd-mode margin over codes and tuning ends, and the even-mode margin."""
     figures = []
     margins = []
-    for code in range(16):
+    for code in read_codes(os.path.join(folder, "zact_codes.txt")):
         for end, name in ((0, "lo"), (1, "hi")):
             f, y_core, y_tank = read_admittance(os.path.join(folder, f"zact_{code}_{end}.txt"))
             f_ss, margin = margin_at_root(f, y_core, y_tank)
@@ -127,12 +141,8 @@ def even_mode_decay(path):
 
 def tran(folder):
     """Per-code figures, then the worst of each row's figure."""
-    runs = {}
-    for name in sorted(os.listdir(folder)):
-        if name.startswith("tran_") and name[5:-4].isdigit() and name.endswith(".txt"):
-            runs[int(name[5:-4])] = oscillation(os.path.join(folder, name))
-    if not runs:
-        raise BenchError("no transient files tran_CODE.txt")
+    runs = {code: oscillation(os.path.join(folder, f"tran_{code}.txt"))
+            for code in read_codes(os.path.join(folder, "tran_codes.txt"))}
     figures = []
     for code, run in sorted(runs.items()):
         figures += [(f"f_c{code}_ghz", run["f"] / 1e9),

@@ -91,7 +91,7 @@ def coverage(env):
     lines = ["save v(tp) v(tn) v(ep) v(en) i(vip) i(vin)"]
     for code in range(16):
         for end, vtune in ((0, 0.2), (1, vhi)):
-            centre = 83e9 - code * (83e9 - 73.5e9) / 15
+            centre = 81.5e9 - code * (81.5e9 - 78e9) / 15
             lines += [f"alterparam code = {code}", f"alterparam vtune = {vtune}",
                       "alterparam vtune_end = {vtune}".replace("{vtune}", str(vtune)),
                       "reset", f"ac lin 61 {0.9 * centre:.6g} {1.1 * centre:.6g}",
@@ -176,15 +176,20 @@ def devices(listing):
     """npn13G2 (collector, emitter) and sg13_lv (d, g, s, b) nodes of an expanded listing."""
     npn, mos = {}, {}
     for line in listing.splitlines():
-        words = line.split(":", 1)[-1].split()
+        words = line.split(" : ", 1)[-1].split()
         if len(words) < 6:
             continue
         name = words[0].lower()
-        if name.startswith("q") and words[6 if len(words) > 6 else 5].lower().startswith("npn13g2"):
+        if name.startswith("q.") and len(words) > 6 and model(words[6]).startswith("npn13g2"):
             npn[name] = (words[1].lower(), words[3].lower())
-        elif name.startswith("n") and words[5].lower().startswith("sg13g2_lv_nmos"):
+        elif name.startswith("n.") and model(words[5]).startswith("sg13g2_lv_nmos"):
             mos[name] = tuple(word.lower() for word in words[1:5])
     return npn, mos
+
+
+def model(word):
+    """Model name of a listing word such as xdut.xcore.xq1:npn13g2_nx_vbic."""
+    return word.lower().split(":")[-1]
 
 
 def peak(data, a, b):
@@ -195,7 +200,7 @@ def peak(data, a, b):
 
 def stress(env):
     """Peak Vce of every npn13G2 and peak voltage across every sg13_lv pair."""
-    run_deck(env, "listing", "benches/macro.inc", "listing e > listing.txt")
+    run_deck(env, "listing", "benches/macro.inc", "op\nlisting e > listing.txt")
     with open(os.path.join(env["dir"], "listing.txt")) as handle:
         npn, mos = devices(handle.read())
     if not npn or not mos:

@@ -27,6 +27,10 @@
 * gate divider
 xrtop0    b0       gate0    vss               rppd          w=0.5u l=3.4u
 xrbot0    gate0    vss      vss               rppd          w=0.5u l=120u
+* The gate would follow the plates' even-mode swing (second harmonic)
+* through the divider's 64 kohm and pass 1.32 V at ff. About three times
+* the switch's gate capacitance holds it at RF ground.
+xcg0      gate0    vss                         cap_cmim      w=4.5u l=4.5u
 
 * capacitor units
 xcp0_0    tp       platep0                    cap_cmim      w=1.7u l=1.7u
@@ -55,6 +59,7 @@ xsw0      platep0  gate0    platen0  vss      sg13_lv_nmos  w=8.5u l=0.13u ng=5
 * gate divider
 xrtop1    b1       gate1    vss               rppd          w=0.5u l=3.4u
 xrbot1    gate1    vss      vss               rppd          w=0.5u l=120u
+xcg1      gate1    vss                         cap_cmim      w=6.3u l=6.3u
 
 * capacitor units
 xcp1_0    tp       platep1                    cap_cmim      w=1.7u l=1.7u
@@ -80,6 +85,7 @@ xsw1      platep1  gate1    platen1  vss      sg13_lv_nmos  w=18.3u l=0.13u ng=9
 * gate divider
 xrtop2    b2       gate2    vss               rppd          w=0.5u l=3.4u
 xrbot2    gate2    vss      vss               rppd          w=0.5u l=120u
+xcg2      gate2    vss                         cap_cmim      w=8.9u l=8.9u
 
 * capacitor units
 xcp2_0    tp       platep2                    cap_cmim      w=1.7u l=1.7u
@@ -113,6 +119,7 @@ xsw2      platep2  gate2    platen2  vss      sg13_lv_nmos  w=38.2u l=0.13u ng=1
 * gate divider
 xrtop3    b3       gate3    vss               rppd          w=0.5u l=3.4u
 xrbot3    gate3    vss      vss               rppd          w=0.5u l=120u
+xcg3      gate3    vss                         cap_cmim      w=12.6u l=12.6u
 
 * capacitor units
 xcp3_0    tp       platep3                    cap_cmim      w=1.7u l=1.7u

@@ -18,10 +18,13 @@ xqp5  vdd tp ep vss  npn13G2 Nx=1
 xqp6  vdd tp ep vss  npn13G2 Nx=1
 xqp7  vdd tp ep vss  npn13G2 Nx=1
 xqp8  vdd tp ep vss  npn13G2 Nx=1
-* C1 of 80 fF: with the devices' own Cbe it splits the feedback about evenly
+xqp9  vdd tp ep vss  npn13G2 Nx=1
+xqp10  vdd tp ep vss  npn13G2 Nx=1
+* C1 of 80 fF: with the devices' own Cbe it puts about half the tank swing
+* across the base-emitter junctions, which caps the swing at the low codes
 xc1p  tp ep          cap_cmim w=7.30u l=7.30u
-* C2 of 120 fF: past this the core's capacitance grows faster than -G
-xc2p  ep vss         cap_cmim w=8.94u l=8.94u
+* C2 of 160 fF: the ratio C1 : C2 that kept -G within 2 % of its peak
+xc2p  ep vss         cap_cmim w=10.33u l=10.33u
 
 * negative half
 xqn1  vdd tn en vss  npn13G2 Nx=1
@@ -32,7 +35,9 @@ xqn5  vdd tn en vss  npn13G2 Nx=1
 xqn6  vdd tn en vss  npn13G2 Nx=1
 xqn7  vdd tn en vss  npn13G2 Nx=1
 xqn8  vdd tn en vss  npn13G2 Nx=1
+xqn9  vdd tn en vss  npn13G2 Nx=1
+xqn10  vdd tn en vss  npn13G2 Nx=1
 xc1n  tn en          cap_cmim w=7.30u l=7.30u
-xc2n  en vss         cap_cmim w=8.94u l=8.94u
+xc2n  en vss         cap_cmim w=10.33u l=10.33u
 
 .ends core

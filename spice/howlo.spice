@@ -14,7 +14,7 @@
 xcoil   tp tn vb                               coil
 xvar    tp tn vtune vvb vss                    varactor
 xbank   tp tn b0 b1 b2 b3 vsw vdb vss          bank
-xtail   vdd iref ep en vbn vb vvb vsw vdb vss  tail
+xtail   vdd iref ep en vbn vb vvb vsw vdb b2 b3 vss  tail
 xbuf    vdd tp tn vbn outp outn vss            buffer
 
 * estimated wire loads, about 8 % of the code 0 tank on each tank node

@@ -2,7 +2,7 @@
 * tail.spice  Bias, reference loop and tail mirrors of the oscillator
 *******************************************************************************
 
-.subckt tail vdd iref ep en vbn vb vvb vsw vdb vss
+.subckt tail vdd iref ep en vbn vb vvb vsw vdb b2 b3 vss
 
 *------------------------------------------------------------------------------
 * Supply rail (vb, the coil centre tap)
@@ -51,6 +51,15 @@ xleg_p3      ep           vbn          degen_p3     vss  npn13G2  Nx=1
 xdegen_p3    degen_p3     vss          vss  rppd      w=10u  l=0.8u
 xleg_p4      ep           vbn          degen_p4     vss  npn13G2  Nx=1
 xdegen_p4    degen_p4     vss          vss  rppd      w=10u  l=0.8u
+* Legs 5 and 6 follow bank bits 2 and 3, so the core's gm rises with the
+* bank's loss and the swing at the low codes stays smaller. Their 40 um
+* feet add about 8 ohm to the 28 ohm unit, so each gives a little less.
+xleg_p5      ep           vbn          degen_p5     vss  npn13G2  Nx=1
+xdegen_p5    degen_p5     foot_p5      vss  rppd      w=10u  l=0.8u
+xfoot_p5     foot_p5      gate2        vss  vss  sg13_lv_nmos  w=40u l=0.13u ng=8
+xleg_p6      ep           vbn          degen_p6     vss  npn13G2  Nx=1
+xdegen_p6    degen_p6     foot_p6      vss  rppd      w=10u  l=0.8u
+xfoot_p6     foot_p6      gate3        vss  vss  sg13_lv_nmos  w=40u l=0.13u ng=8
 
 * en side
 xleg_n1      en           vbn          degen_n1     vss  npn13G2  Nx=1
@@ -61,6 +70,12 @@ xleg_n3      en           vbn          degen_n3     vss  npn13G2  Nx=1
 xdegen_n3    degen_n3     vss          vss  rppd      w=10u  l=0.8u
 xleg_n4      en           vbn          degen_n4     vss  npn13G2  Nx=1
 xdegen_n4    degen_n4     vss          vss  rppd      w=10u  l=0.8u
+xleg_n5      en           vbn          degen_n5     vss  npn13G2  Nx=1
+xdegen_n5    degen_n5     foot_n5      vss  rppd      w=10u  l=0.8u
+xfoot_n5     foot_n5      gate2        vss  vss  sg13_lv_nmos  w=40u l=0.13u ng=8
+xleg_n6      en           vbn          degen_n6     vss  npn13G2  Nx=1
+xdegen_n6    degen_n6     foot_n6      vss  rppd      w=10u  l=0.8u
+xfoot_n6     foot_n6      gate3        vss  vss  sg13_lv_nmos  w=40u l=0.13u ng=8
 
 *------------------------------------------------------------------------------
 * Varactor bias
@@ -97,5 +112,14 @@ xmult_feed   vdd          mult         vss  rppd      w=0.5u l=15.3u
 
 xcap_vdb     vdb          vss               cap_cmim  w=36u  l=36u
 xcap_vsw     vsw          vss               cap_cmim  w=36u  l=36u
+
+*------------------------------------------------------------------------------
+* Leg switch gates
+*------------------------------------------------------------------------------
+* Same 0.970 divider as the bank, so gate to bulk stays at 1.28 V at ff
+xgate_top2   b2           gate2        vss  rppd      w=0.5u l=3.4u
+xgate_bot2   gate2        vss          vss  rppd      w=0.5u l=120u
+xgate_top3   b3           gate3        vss  rppd      w=0.5u l=3.4u
+xgate_bot3   gate3        vss          vss  rppd      w=0.5u l=120u
 
 .ends tail

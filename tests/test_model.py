@@ -42,9 +42,13 @@ def test_frequency_falls_with_code(typical, temp):
     assert all(high > low for high, low in zip(f, f[1:]))
 
 
-def test_code_ends_near_plan(typical):
-    assert typical.frequency(0, 0.9) == pytest.approx(82.5e9, abs=4e9)
-    assert typical.frequency(15, 0.9) == pytest.approx(73.0e9, abs=4e9)
+def test_shipped_set_matches_schematic(typical):
+    # f_ss of the schematic at typical and 1.8 V (zact bench), the figures
+    # that the shipped set was fitted to
+    assert typical.frequency(0, 0.2) == pytest.approx(80.93e9, abs=0.3e9)
+    assert typical.frequency(0, 1.6) == pytest.approx(82.52e9, abs=0.3e9)
+    assert typical.frequency(15, 0.2) == pytest.approx(77.26e9, abs=0.3e9)
+    assert typical.frequency(15, 1.6) == pytest.approx(78.66e9, abs=0.3e9)
 
 
 def test_capacitance_is_sum_of_terms(case):

@@ -16,13 +16,14 @@ from howlo.trim import TrimError, main, select
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "params_case.json"
+PLAN = Path(__file__).parent / "cases" / "params_plan.json"
 A_TRUE = 1.03
 B_TRUE = 3e-15
 
 
 @pytest.fixture(scope="module")
 def model():
-    return Model.from_file()
+    return Model.from_file(PLAN)
 
 
 @pytest.fixture(scope="module")
@@ -69,8 +70,10 @@ def test_other_devices(model, a, b):
     assert abs(result["check_hz"] - device.frequency(result["code"], 0.9)) < 1e6
 
 
-def test_default_model_is_shipped_file(model, device):
-    assert select(*readings(device)) == select(*readings(device), model=model)
+def test_default_model_is_shipped_file():
+    shipped = Model.from_file()
+    device = shipped.scaled(A_TRUE, B_TRUE)
+    assert select(*readings(device)) == select(*readings(device), model=shipped)
 
 
 def test_temperature_moves_the_choice(model, device):
