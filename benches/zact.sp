@@ -35,11 +35,17 @@ foreach c $codes
       alterparam vtune = $vhis
     end
     reset
-    * expected f_ss, 81.5 GHz at code 0 to 78 GHz at code 15
-    let fc = 81.5e9 - $c * (81.5e9 - 78e9) / 15
-    let fa = 0.9 * fc
-    let fb = 1.1 * fc
-    ac lin 61 $&fa $&fb
+    * expected f_ss from a coarse sweep, where Im(Y_core + Y_tank) rises
+    * through zero; a sweep with no crossing stops the run with an error
+    ac lin 36 50g 120g
+    let bsum = imag(0.5 / (v(tp) - v(tn)))
+    meas ac fexp_hz when bsum = 0 rise = 1
+    let fa = 0.9 * fexp_hz
+    let fb = 1.1 * fexp_hz
+    set fas = "$&fa"
+    set fbs = "$&fb"
+    destroy all
+    ac lin 61 $fas $fbs
     let vd   = v(tp) - v(tn)
     let ic   = (i(vip) - i(vin)) / 2
     let yc   = ic / vd

@@ -24,6 +24,8 @@ def read_wrdata(path, count):
     """Sweep and `count` real vectors from an ngspice wrdata file."""
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing")
+    if os.path.getsize(path) == 0:
+        raise BenchError(f"{path} is empty")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
@@ -176,6 +178,38 @@ def push(folder):
 
 
 # -----------------------------------------------------------------------------
+# Core impedance table
+# -----------------------------------------------------------------------------
+
+def impedance_table(folder, step=5):
+    """Lines of Z_core against f for each code and end a zact run wrote, with the margin."""
+    lines = []
+    for code in read_codes(os.path.join(folder, "zact_codes.txt")):
+        for end, name in ((0, "0.2 V"), (1, "VDD - 0.2 V")):
+            f, y_core, y_tank = read_admittance(os.path.join(folder, f"zact_{code}_{end}.txt"))
+            f_ss, margin = margin_at_root(f, y_core, y_tank)
+            z_core = 1 / y_core
+            lines.append(f"code {code}, vtune {name}")
+            lines.append(f"  {'f (GHz)':>9}  {'Re Z_core (ohm)':>16}  {'Im Z_core (ohm)':>16}")
+            for k in range(0, f.size, step):
+                lines.append(f"  {f[k] / 1e9:9.2f}  {z_core[k].real:16.2f}  {z_core[k].imag:16.2f}")
+            lines.append(f"  f_ss = {f_ss / 1e9:.3f} GHz, -Re Y_core / Re Y_tank = {margin:.3f}")
+    return lines
+
+
+def table(argv):
+    """Print the impedance table of every zact run folder under a folder."""
+    if len(argv) != 1 or not os.path.isdir(argv[0]):
+        raise BenchError("usage: python -m howlo.bench table FOLDER")
+    folders = sorted(root for root, _, names in os.walk(argv[0]) if "zact_codes.txt" in names)
+    if not folders:
+        raise BenchError(f"no zact run under {argv[0]}")
+    for folder in folders:
+        print(f"== {os.path.relpath(folder, argv[0])}")
+        print("\n".join(impedance_table(folder)))
+
+
+# -----------------------------------------------------------------------------
 # Entry
 # -----------------------------------------------------------------------------
 
@@ -184,6 +218,13 @@ BENCHES = {"zact": zact, "tran": tran, "push": push}
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["table"]:
+        try:
+            table(argv[1:])
+        except (BenchError, MeasureError) as error:
+            print(f"table: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python -m howlo.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2

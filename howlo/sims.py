@@ -91,10 +91,13 @@ def coverage(env):
     lines = ["save v(tp) v(tn) v(ep) v(en) i(vip) i(vin)"]
     for code in range(16):
         for end, vtune in ((0, 0.2), (1, vhi)):
-            centre = 81.5e9 - code * (81.5e9 - 78e9) / 15
             lines += [f"alterparam code = {code}", f"alterparam vtune = {vtune}",
-                      "alterparam vtune_end = {vtune}".replace("{vtune}", str(vtune)),
-                      "reset", f"ac lin 61 {0.9 * centre:.6g} {1.1 * centre:.6g}",
+                      f"alterparam vtune_end = {vtune}", "reset",
+                      "ac lin 36 50g 120g", "let bsum = imag(0.5 / (v(tp) - v(tn)))",
+                      "meas ac fexp_hz when bsum = 0 rise = 1",
+                      "let fa = 0.9 * fexp_hz", "let fb = 1.1 * fexp_hz",
+                      'set fas = "$&fa"', 'set fbs = "$&fb"', "destroy all",
+                      "ac lin 61 $fas $fbs",
                       "let vd = v(tp) - v(tn)", "let ic = (i(vip) - i(vin)) / 2",
                       "let yc = ic / vd", "let yt = (0.5 - ic) / vd",
                       "let ycr = real(yc)", "let yci = imag(yc)",

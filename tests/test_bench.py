@@ -1,0 +1,256 @@
+# =============================================================================
+# test_bench.py
+# Bench figures from synthetic deck output
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from howlo.bench import (BenchError, even_mode_margin, push, read_codes, read_wrdata,
+                         tran, zact)
+from howlo.measure import MeasureError
+from howlo.sims import devices, peak
+
+
+# -----------------------------------------------------------------------------
+# Writers of wrdata-style files
+# -----------------------------------------------------------------------------
+
+def write(path, sweep, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [sweep, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def tank(f, f0, g_core, g_tank, c=100e-15):
+    """Parallel tank admittances: the core holds -g_core, the tank the rest."""
+    w = 2 * math.pi * f
+    w0 = 2 * math.pi * f0
+    l = 1 / (w0**2 * c)
+    y_core = -g_core + 1j * w * c / 2
+    y_tank = g_tank + 1j * (w * c / 2 - 1 / (w * l))
+    return y_core, y_tank
+
+
+def write_admittance(path, f, y_core, y_tank):
+    write(path, f, y_core.real, y_core.imag, y_tank.real, y_tank.imag)
+
+
+# -----------------------------------------------------------------------------
+# Readers
+# -----------------------------------------------------------------------------
+
+def test_wrdata_round_trip(tmp_path):
+    sweep = np.linspace(0, 1, 5)
+    write(tmp_path / "a.txt", sweep, sweep * 2, sweep + 1)
+    x, (a, b) = read_wrdata(tmp_path / "a.txt", 2)
+    assert np.allclose(x, sweep) and np.allclose(a, 2 * sweep) and np.allclose(b, sweep + 1)
+
+
+def test_wrdata_wrong_count(tmp_path):
+    sweep = np.linspace(0, 1, 5)
+    write(tmp_path / "a.txt", sweep, sweep)
+    with pytest.raises(BenchError):
+        read_wrdata(tmp_path / "a.txt", 2)
+
+
+def test_wrdata_other_sweep(tmp_path):
+    sweep = np.linspace(0, 1, 5)
+    np.savetxt(tmp_path / "a.txt", np.column_stack([sweep, sweep, sweep + 1, sweep]))
+    with pytest.raises(BenchError):
+        read_wrdata(tmp_path / "a.txt", 2)
+
+
+@pytest.mark.parametrize("text", ["", "1 2\n3 nan\n", "1 2\nthree 4\n"])
+def test_wrdata_garbled(tmp_path, text):
+    (tmp_path / "a.txt").write_text(text)
+    with pytest.raises(BenchError):
+        read_wrdata(tmp_path / "a.txt", 1)
+
+
+def test_wrdata_missing(tmp_path):
+    with pytest.raises(BenchError):
+        read_wrdata(tmp_path / "none.txt", 1)
+
+
+def test_codes(tmp_path):
+    (tmp_path / "c.txt").write_text("15 0\n")
+    assert read_codes(tmp_path / "c.txt") == [0, 15]
+    (tmp_path / "c.txt").write_text("9.000000e+00\n")
+    assert read_codes(tmp_path / "c.txt") == [9]
+
+
+@pytest.mark.parametrize("text", ["", "seven", "16", "-1"])
+def test_codes_garbled(tmp_path, text):
+    (tmp_path / "c.txt").write_text(text)
+    with pytest.raises(BenchError):
+        read_codes(tmp_path / "c.txt")
+
+
+def test_codes_missing(tmp_path):
+    with pytest.raises(BenchError):
+        read_codes(tmp_path / "c.txt")
+
+
+# -----------------------------------------------------------------------------
+# zact
+# -----------------------------------------------------------------------------
+
+def zact_folder(path, margins, cm_ratio=0.1):
+    """Codes with (lo, hi) margins, a parallel tank each, and even-mode files."""
+    (path / "zact_codes.txt").write_text(" ".join(str(code) for code in margins))
+    f = np.linspace(70e9, 90e9, 201)
+    for code, pair in margins.items():
+        for end, margin in enumerate(pair):
+            y_core, y_tank = tank(f, 80e9 - code * 0.1e9, margin * 5e-3, 5e-3)
+            write_admittance(path / f"zact_{code}_{end}.txt", f, y_core, y_tank)
+    wide = np.linspace(1e9, 300e9, 300)
+    for code in (0, 15):
+        y_core = -cm_ratio * 5e-3 + 1j * 2 * math.pi * wide * 50e-15
+        y_tank = 5e-3 + 1j * 2 * math.pi * wide * 50e-15
+        write_admittance(path / f"zact_cm_{code}.txt", wide, y_core, y_tank)
+
+
+@pytest.mark.parametrize("margins", [{3: (2.0, 1.5), 9: (1.7, 1.9)},
+                                     {3: (1.9, 1.7), 9: (1.5, 2.0)}])
+def test_zact_worst_in_both_orders(tmp_path, margins):
+    zact_folder(tmp_path, margins)
+    figures = dict(zact(tmp_path))
+    assert figures["margin"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["cm_margin"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_zact_root_frequency(tmp_path):
+    zact_folder(tmp_path, {0: (2.0, 2.0), 15: (2.0, 2.0)})
+    figures = dict(zact(tmp_path))
+    assert figures["fss_c0_lo_ghz"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["fss_c15_hi_ghz"] == pytest.approx(78.5, rel=1e-3)
+
+
+def test_zact_missing_end(tmp_path):
+    zact_folder(tmp_path, {3: (2.0, 1.5)})
+    (tmp_path / "zact_3_1.txt").unlink()
+    with pytest.raises(BenchError):
+        zact(tmp_path)
+
+
+def test_zact_no_root_fails(tmp_path):
+    zact_folder(tmp_path, {3: (2.0, 1.5)})
+    f = np.linspace(70e9, 90e9, 201)
+    y_core, y_tank = tank(f, 95e9, 10e-3, 5e-3)
+    write_admittance(tmp_path / "zact_3_0.txt", f, y_core, y_tank)
+    with pytest.raises(MeasureError):
+        zact(tmp_path)
+
+
+def test_even_mode_at_root():
+    f = np.linspace(10e9, 200e9, 191)
+    y_core, y_tank = tank(f, 120e9, 3e-3, 5e-3)
+    assert even_mode_margin(f, y_core, y_tank) == pytest.approx(0.6, rel=1e-6)
+
+
+def test_even_mode_without_root_takes_least_susceptance():
+    f = np.linspace(10e9, 200e9, 191)
+    g_core = np.where(f < 50e9, 4e-3, 1e-3)
+    y_core = -g_core + 1j * 2 * math.pi * f * 50e-15
+    y_tank = 5e-3 + 1j * 2 * math.pi * f * 50e-15
+    assert even_mode_margin(f, y_core, y_tank) == pytest.approx(0.8, rel=1e-6)
+
+
+def test_even_mode_active_tank_fails():
+    f = np.linspace(10e9, 200e9, 191)
+    y_core, y_tank = tank(f, 120e9, 3e-3, -5e-3)
+    with pytest.raises(BenchError):
+        even_mode_margin(f, y_core, y_tank)
+
+
+# -----------------------------------------------------------------------------
+# tran
+# -----------------------------------------------------------------------------
+
+def oscillation(path, f, amplitude, out_amplitude, current, vdd=1.8, tau=0.2e-9):
+    t = np.arange(0, 3e-9, 0.2e-12)
+    envelope = amplitude / (1 + (amplitude / 1e-3 - 1) * np.exp(-t / tau))
+    vd = envelope * np.sin(2 * math.pi * f * t)
+    out = out_amplitude / amplitude * vd
+    write(path, t, vd, out, -out, np.full_like(t, current), np.full_like(t, vdd))
+
+
+@pytest.mark.parametrize("order", [(0, 15), (15, 0)])
+def test_tran_worst_in_both_orders(tmp_path, order):
+    (tmp_path / "tran_codes.txt").write_text("0 15")
+    weak, strong = order
+    oscillation(tmp_path / f"tran_{weak}.txt", 77e9, 0.8, 0.1, 20e-3)
+    oscillation(tmp_path / f"tran_{strong}.txt", 74e9, 0.8, 0.2, 30e-3)
+    t = np.arange(0, 0.5e-9, 0.2e-12)
+    vc = 1e-3 * np.exp(-t / 20e-12)
+    write(tmp_path / "tran_cm.txt", t, vc, 0 * t)
+    figures = dict(tran(tmp_path))
+    assert figures[f"f_c{weak}_ghz"] == pytest.approx(77.0, rel=1e-4)
+    assert figures[f"f_c{strong}_ghz"] == pytest.approx(74.0, rel=1e-4)
+    assert figures["pout_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["power_mw"] == pytest.approx((30e-3 + 200e-6) * 1.8 * 1e3, rel=1e-6)
+    assert figures["swing_v"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["cm_decay"] < 0.01
+
+
+def test_tran_missing_even_mode(tmp_path):
+    (tmp_path / "tran_codes.txt").write_text("0")
+    oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    with pytest.raises(BenchError):
+        tran(tmp_path)
+
+
+def test_tran_growing_even_mode(tmp_path):
+    (tmp_path / "tran_codes.txt").write_text("0")
+    oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    t = np.arange(0, 0.5e-9, 0.2e-12)
+    vc = 1e-3 * np.exp(t / 0.2e-9) * np.sin(2 * math.pi * 150e9 * t)
+    write(tmp_path / "tran_cm.txt", t, vc, 0 * t)
+    assert dict(tran(tmp_path))["cm_decay"] > 1
+
+
+# -----------------------------------------------------------------------------
+# push
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("f_low, f_high", [(77.0e9, 77.2e9), (77.2e9, 77.0e9)])
+def test_push_magnitude(tmp_path, f_low, f_high):
+    f = np.linspace(70e9, 85e9, 151)
+    for supply, f0 in ((1.62, f_low), (1.98, f_high)):
+        y_core, y_tank = tank(f, f0, 10e-3, 5e-3)
+        write_admittance(tmp_path / f"push_{supply}.txt", f, y_core, y_tank)
+    figures = dict(push(tmp_path))
+    assert figures["ghz_per_v"] == pytest.approx(0.2 / 0.36, rel=1e-2)
+
+
+# -----------------------------------------------------------------------------
+# stress
+# -----------------------------------------------------------------------------
+
+LISTING = """\
+  1384 : q.xdut.xcore.xqp1.qnpn13g2 vdd xdut.tp xdut.ep xdut.xcore.xqp1.s1 xdut.xcore.xqp1.t xdut.xcore.xqp1:npn13g2_nx_vbic dtemp=0 m=1
+  1211 : n.xdut.xring.xcoil.xrct.nr1 xdut.xring.xcoil.ct xdut.xring.vb xdut.xring.vb xdut.xring.xcoil.xrct.dt xdut.xring.xcoil.xrct:res_rppd l=1.2e-06
+   290 : n.xdut.xring.xbank.xsw0.nsg13_lv_nmos xdut.xring.xbank.platep0 xdut.xring.xbank.gate0 xdut.xring.xbank.platen0 0 xdut.xring.xbank.xsw0:sg13g2_lv_nmos_psp w=8.5e-06
+   267 : .model xdut.xring.xbank.xpull0:sg13g2_lv_nmos_psp psp103va type=+1 level=103.60
+"""
+
+
+def test_devices_from_listing():
+    npn, mos = devices(LISTING)
+    assert npn == {"q.xdut.xcore.xqp1.qnpn13g2": ("vdd", "xdut.ep")}
+    assert mos == {"n.xdut.xring.xbank.xsw0.nsg13_lv_nmos":
+                   ("xdut.xring.xbank.platep0", "xdut.xring.xbank.gate0",
+                    "xdut.xring.xbank.platen0", "0")}
+
+
+def test_peak_both_signs_and_ground():
+    data = {"v(a)": np.array([0.0, 1.5, -0.2]), "v(b)": np.array([0.1, 0.1, 0.1])}
+    assert peak(data, "a", "b") == pytest.approx(1.4)
+    assert peak(data, "b", "a") == pytest.approx(1.4)
+    assert peak(data, "a", "0") == pytest.approx(1.5)
+    with pytest.raises(KeyError):
+        peak(data, "a", "c")

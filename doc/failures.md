@@ -1,0 +1,94 @@
+# Howlo design failures
+
+Each entry gives what failed, its cause and its fix. Figures name the bench
+and corner that showed them. All runs so far are on the schematic.
+
+## 1 Tank swing far above the plan
+
+The first core (six devices a side, 9 mA tails, C1 = 60 fF, C2 = 90 fF)
+oscillated with 0.69 V peak per side at typical, and the transient frequency
+sat 8 % below f_ss. The cause is that a current-limited Colpitts settles where
+its fundamental current times the tank resistance meets the feedback ratio,
+so a margin of 2 or more at code 0 gives a large swing. C1 : C2 was lowered to
+80 : 160 fF, which puts less of the tank swing across the base-emitter
+junctions, and two tail legs a side now follow bank bits 2 and 3. The swing at
+typical fell to 0.39 to 0.42 V (tran, tt). It is still above the plan's 0.25 V,
+and at ff it reaches 0.55 V, which is open (entry 8).
+
+## 2 Bank on/off ratio of 1.7, not 2.4
+
+The single-switch .ac at ss, 125 C gave Q_on = 5.7 and Con/Coff = 1.68
+(bankq). The sg13_lv gate overlap is most of the off-state capacitance, so at
+Q_on >= 5 the ratio cannot pass about 1.8 whatever the width. The all-off bank
+is 39 fF per side, against 21 fF in the plan. No fix. The coil was set from
+simulation rather than from the planned shares, and the bank span is smaller
+than planned, which costs coverage at the corners (entry 10).
+
+## 3 No oscillation at code 15 on the slow corner
+
+With four tail legs a side (7.5 mA) and eight core devices, zact gave a margin
+of 0.99 at code 15, ss, 1.62 V, 125 C, and the transient at that corner had
+grown to 2.4 mV after 4 ns. The tank loss at code 15 is dominated by the bank
+(Q_on about 6 at ss) and the varactor (Q about 15). The core went to ten
+devices a side with C1 = 80 fF and C2 = 160 fF, and bits 2 and 3 each switch
+one more leg onto each tail. The margin at that corner is now 1.20 to 1.22
+without mismatch (zact, ss, samples 0).
+
+## 4 Even-mode figure that flagged a mode with no resonance
+
+The first even-mode figure took the worst -Re Y_core / Re Y_tank over the whole
+window and read 1.94 at typical. The even-mode susceptance is positive from
+10 GHz to 300 GHz, because the centre-tap rppd leaves no inductive branch, so
+no even-mode oscillation can exist there. The figure is now taken at every
+root of Im(Y) and at the frequency of least |Im(Y)|, and the sweep starts at
+1 GHz. It reads below 0.002.
+
+## 5 zact window that missed the root
+
+At ss the code 0 root fell at 74.6 GHz, below the window of 74.7 to 91.3 GHz,
+so the bench failed on "no root" as designed. The expected f_ss table was
+recentred on the simulated values (81.5 GHz at code 0 to 78 GHz at code 15).
+
+## 6 Command benches that saw one block
+
+With `cell = "core"` the command benches received only the core in
+`$SIGNOFF_NETLIST`, and ngspice stopped on the unknown varactor. The benches
+now name all five leaf cells.
+
+## 7 Bank gate above 1.32 V
+
+The stress bench at ff, code 15 read 1.366 V from the bit 3 gate to bulk. The
+gate sits behind the divider's 64 kohm and followed the plates' even-mode
+swing, which carries the core's second harmonic. Each gate now has a cap_cmim
+to vss of about three times the switch's gate capacitance.
+
+## 8 Varactor Vce above 1.6 V at ff
+
+The stress bench at ff, code 0, vtune = 1.78 V read 1.68 V on the varactor
+devices. Their Vce equals Vcb, which is vtune less the base, and the base
+swings with the tank (0.55 V peak per side at ff). This is open. The levers
+are a smaller swing at ff and a higher vvb when cold.
+
+## 9 Varactor bias that had not settled
+
+With 50 kohm feeds the varactor bases drifted 65 mV in 3 ns at vtune = 0.2 V
+(rectified current of the forward-biased junctions at the swing peaks) with a
+time constant of about 10 ns, so the transient band edges were read before the
+bias had settled. The feeds are now 10 kohm (2 ns), which still gives 70 times
+the unit's reactance at 77 GHz. The transient tuning range at typical grew
+from 1.23 GHz to 1.52 GHz at code 7.
+
+## 10 Even-mode start that grew at ff
+
+At ff the even-mode transient read a decay ratio of 2.1. The odd mode, seeded
+only by numerical asymmetry, had started within the 1 ns run, and its even
+harmonics appeared at the tank's common mode. The even-mode run is now 0.5 ns,
+long enough for the even mode to decay (its Q is below 1) and too short for a
+seed of that size to grow.
+
+## 11 Band selection with the plan's model
+
+With the model parameters taken from the plan, bandsel at typical picked a
+code with a margin of 0.455 GHz. The shipped set was fitted to the schematic's
+f_ss over all codes at typical (0.14 GHz rms, 0.27 GHz worst), and the margin
+at typical is 0.567 GHz (bandsel, tt).
