@@ -254,3 +254,24 @@ def test_peak_both_signs_and_ground():
     assert peak(data, "a", "0") == pytest.approx(1.5)
     with pytest.raises(KeyError):
         peak(data, "a", "c")
+
+
+# -----------------------------------------------------------------------------
+# Impedance table
+# -----------------------------------------------------------------------------
+
+def test_impedance_table_known_point(tmp_path):
+    from howlo.bench import impedance_table
+    (tmp_path / "zact_codes.txt").write_text("4")
+    f = np.linspace(70e9, 90e9, 201)
+    y_core, y_tank = tank(f, 80e9, 2e-3, 1e-3)
+    for end in (0, 1):
+        write_admittance(tmp_path / f"zact_4_{end}.txt", f, y_core, y_tank)
+    lines = impedance_table(tmp_path, step=100)
+    first = lines[2].split()
+    z = 1 / y_core[0]
+    assert float(first[0]) == pytest.approx(70.0)
+    assert float(first[1]) == pytest.approx(z.real, abs=0.01)
+    assert float(first[2]) == pytest.approx(z.imag, abs=0.01)
+    assert z.real < 0
+    assert lines[-1].endswith("= 2.000")

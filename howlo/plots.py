@@ -1,0 +1,91 @@
+# =============================================================================
+# plots.py
+# Datasheet plots from a sign-off run's bench files
+# =============================================================================
+
+import os
+import sys
+
+from howlo.bench import BenchError, read_admittance, read_codes, read_wrdata
+from howlo.measure import margin_at_root
+
+RUN = "build/signoff/howlo/spec"
+OUT = "doc/plots"
+
+
+def folder(bench, corner):
+    path = os.path.join(RUN, bench, corner)
+    if not os.path.isdir(path):
+        raise BenchError(f"{path} is missing; run signoff first")
+    return path
+
+
+def tuning(plt, source):
+    """f_ss at both tuning ends against code."""
+    codes = read_codes(os.path.join(source, "zact_codes.txt"))
+    edges = {end: [] for end in (0, 1)}
+    for code in codes:
+        for end in (0, 1):
+            f, y_core, y_tank = read_admittance(os.path.join(source, f"zact_{code}_{end}.txt"))
+            edges[end].append(margin_at_root(f, y_core, y_tank)[0] / 1e9)
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.fill_between(codes, edges[0], edges[1], alpha=0.3, label="vtune 0.2 V to VDD - 0.2 V")
+    axes.plot(codes, edges[0], "o-", markersize=3)
+    axes.plot(codes, edges[1], "o-", markersize=3)
+    axes.axhline(77, color="k", linewidth=0.8)
+    axes.set_xlabel("code")
+    axes.set_ylabel("f_ss (GHz)")
+    axes.set_title("Small-signal band per code, schematic, tt, 1.62 V", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    return figure
+
+
+def impedance(plt, source, code=15):
+    """Re and Im of Z_core against f at one code, low tuning end."""
+    f, y_core, _ = read_admittance(os.path.join(source, f"zact_{code}_0.txt"))
+    z_core = 1 / y_core
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(f / 1e9, z_core.real, label="Re Z_core")
+    axes.plot(f / 1e9, z_core.imag, label="Im Z_core")
+    axes.set_xlabel("f (GHz)")
+    axes.set_ylabel("ohm (differential)")
+    axes.set_title(f"Core impedance, code {code}, vtune 0.2 V, schematic, tt, 1.62 V", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    return figure
+
+
+def startup(plt, source, code=0):
+    """Differential tank voltage from the 1 mV start."""
+    t, (vd, *_rest) = read_wrdata(os.path.join(source, f"tran_{code}.txt"), 5)
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(t * 1e9, vd, linewidth=0.4)
+    axes.set_xlabel("t (ns)")
+    axes.set_ylabel("v(tp) - v(tn) (V)")
+    axes.set_title(f"Start-up at code {code}, schematic, tt", fontsize=9)
+    figure.tight_layout()
+    return figure
+
+
+def main():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    try:
+        plots = {"tuning_tt.png": tuning(plt, folder("zact", "tt_vdd_1.62")),
+                 "zcore_tt.png": impedance(plt, folder("zact", "tt_vdd_1.62")),
+                 "startup_tt.png": startup(plt, folder("tran", "tt"))}
+    except BenchError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(OUT, exist_ok=True)
+    for name, figure in plots.items():
+        figure.savefig(os.path.join(OUT, name), dpi=110)
+        print(os.path.join(OUT, name))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
