@@ -3,9 +3,9 @@
 * Colpitts core, common-collector npn13G2 pair
 * ============================================================================
 * Sized at code 15, ss, 1.62 V, 125 C, where the tank loss is highest.
-* Eight single-emitter devices a side run at about 1.5 mA each, near peak
-* fT. C1 and C2 set the negative conductance against the core's own
-* capacitance.
+* Twelve single-emitter devices a side share 7.5 to 11 mA, below the
+* current of peak fT, which gave the most -G per fF of core capacitance.
+* C1 and C2 set the negative conductance against that capacitance.
 
 .subckt core vdd tp tn ep en vss
 
@@ -20,6 +20,8 @@ xqp7  vdd tp ep vss  npn13G2 Nx=1
 xqp8  vdd tp ep vss  npn13G2 Nx=1
 xqp9  vdd tp ep vss  npn13G2 Nx=1
 xqp10  vdd tp ep vss  npn13G2 Nx=1
+xqp11  vdd tp ep vss  npn13G2 Nx=1
+xqp12  vdd tp ep vss  npn13G2 Nx=1
 * C1 of 80 fF: with the devices' own Cbe it puts about half the tank swing
 * across the base-emitter junctions, which caps the swing at the low codes
 xc1p  tp ep          cap_cmim w=7.30u l=7.30u
@@ -37,6 +39,8 @@ xqn7  vdd tn en vss  npn13G2 Nx=1
 xqn8  vdd tn en vss  npn13G2 Nx=1
 xqn9  vdd tn en vss  npn13G2 Nx=1
 xqn10  vdd tn en vss  npn13G2 Nx=1
+xqn11  vdd tn en vss  npn13G2 Nx=1
+xqn12  vdd tn en vss  npn13G2 Nx=1
 xc1n  tn en          cap_cmim w=7.30u l=7.30u
 xc2n  en vss         cap_cmim w=10.33u l=10.33u
 
