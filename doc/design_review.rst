@@ -38,11 +38,11 @@ Where a finding is not yet covered, the table says so and the item stands in
      - With the core at 20 % of the tank the margin at code 15, ss, 1.62 V,
        125 C came to 0.6 to 1.1.
      - high
-     - Core sized at code 15 and the slow corner. Eight devices a side,
-       12 mA tails, C1 = 80 fF and C2 = 120 fF.
-     - ``zact`` (row negres, 30 samples at every corner). Not met at the slow
-       corner yet, so the row is pending with its best figure. Code-switched
-       tail legs are the next lever.
+     - Core sized at code 15 and the slow corner. Twelve devices a side,
+       C1 = 80 fF and C2 = 160 fF, and tail legs switched by bits 2 and 3,
+       so the tails run 7.5 mA at the low codes and about 11 mA at the high
+       ones.
+     - ``zact`` (row negres, 30 samples at every corner at 1.62 V).
    * - R3
      - A single sg13_lv switch to ground cannot reach an on-state Q of 8.
      - high

@@ -92,3 +92,40 @@ With the model parameters taken from the plan, bandsel at typical picked a
 code with a margin of 0.455 GHz. The shipped set was fitted to the schematic's
 f_ss over all codes at typical (0.14 GHz rms, 0.27 GHz worst), and the margin
 at typical is 0.567 GHz (bandsel, tt).
+
+## 12 Band set that moves more than the trim span
+
+Over the lock's corners f_ss moves from -8 % (ss, 125 C) to +9 % (ff, -40 C)
+of its typical value (zact, samples 0), while the bank spans about 5 % and
+each code's tuning range about 2 %. Coverage is met at tt at both temperature
+ends (0.52 and 0.86 GHz) and at ff, 125 C, and missed at the others (ss,
+125 C: -1.67 GHz; ff, -40 C: -1.39 GHz). The cap_cmim spread of 10 % alone
+moves f by 5 %. The attempts so far: the plan's shares (bank 19 % of the
+tank) could not be built because of entry 2; the bank as built with the coil
+set for typical (this entry). A bank with about three times the span, or a
+second coarse bank, is the next attempt. The row stays pending.
+
+## 13 Negative-resistance margin in mismatch
+
+With ten core devices a side the worst of 120 samples was 1.198 at ss, code
+15 (zact, 30 samples at each corner), just under 1.2. Twelve devices a side
+with the same C1 and C2 gave 1.284 at ss in 30 samples. The coil went from
+18.8 to 18.4 pH to hold the band at typical, and band selection at typical
+went from 0.567 to 0.541 GHz.
+
+## 14 Operating point lost in mismatch samples
+
+Two of 120 zact runs at ff, 1.62 V stopped with "timestep too small" in the
+operating point after a code change. The feet of the switched tail legs float
+when their bit is low, and the solver needed more iterations. The
+configuration now sets itl1 and itl6 to 1000 and rshunt to 1 Tohm, which
+draws 1 pA per volt from a node.
+
+## 15 Band steps that reverse at codes 4 and 12
+
+The small-signal band rises by about 0.25 GHz from code 3 to code 4 and from
+code 11 to code 12 (zact, tt), where bits 2 and 3 first switch their tail
+legs on and the core's capacitance changes with its current. The bands still
+overlap, so no frequency is lost, but the first-cut model does not hold the
+step. The fit of the model bench will need a term for it, or the legs must
+follow the bits with a compensating bank weight.
