@@ -225,13 +225,17 @@ def main(argv=None):
             print(f"table: {error}", file=sys.stderr)
             return 1
         return 0
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python -m howlo.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+    return dispatch("howlo.bench", BENCHES, argv, lambda: os.environ.get("SIGNOFF_DIR", "."))
+
+
+def dispatch(module, benches, argv, argument, errors=(BenchError, MeasureError)):
+    """Run the bench named in argv on argument() and print its figures."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = BENCHES[argv[0]](folder)
-    except (BenchError, MeasureError) as error:
+        figures = benches[argv[0]](argument())
+    except errors as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

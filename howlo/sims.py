@@ -9,10 +9,10 @@ import sys
 
 import numpy as np
 
-from howlo.bench import BenchError, read_admittance, read_wrdata
+from howlo.bench import BenchError, dispatch, read_admittance, read_wrdata
 from howlo.measure import MeasureError, best_band_margin, frequency, margin_at_root
 from howlo.raw import RawError, read_raw
-from howlo.trim import TrimError, select
+from howlo.trim import NoBandError, TrimError, select
 
 TARGET = 77e9
 STEP = "0.2p"
@@ -153,17 +153,25 @@ def bandsel(env):
         t, (vd,) = read_wrdata(os.path.join(env["dir"], f"read_{code}.txt"), 1)
         readings[code] = frequency(t, vd, CYCLES)
 
-    pick = select(readings[0], readings[15], temp=env["temp"], vdd=env["vdd"])
-    code = pick["code"]
+    # Where the trim refuses because no code holds 77 GHz, the code it found
+    # nearest is measured all the same, so the row reads the real shortfall.
+    try:
+        pick = select(readings[0], readings[15], temp=env["temp"], vdd=env["vdd"])
+        code, refused = pick["code"], 0
+    except NoBandError as error:
+        pick = None
+        code, refused = error.code, 1
     run_deck(env, "picked", "benches/macro.inc",
              "save v(xdut.tp) v(xdut.tn) v(xdut.ep) v(xdut.en)\n"
              + transient(code, 0.2, vhi, EDGE_STEP, EDGE_STOP, "picked.txt", "xdut."))
     f_lo, f_hi = read_edges(os.path.join(env["dir"], "picked.txt"), EDGE_STEP)
     margin = best_band_margin([(code, f_lo, f_hi)], TARGET)[1]
-    return [("margin_ghz", margin / 1e9), ("code", code),
-            ("f0_ghz", readings[0] / 1e9), ("f15_ghz", readings[15] / 1e9),
-            ("f_lo_ghz", f_lo / 1e9), ("f_hi_ghz", f_hi / 1e9),
-            ("check_ghz", pick["check_hz"] / 1e9)]
+    figures = [("margin_ghz", margin / 1e9), ("code", code), ("trim_refused", refused),
+               ("f0_ghz", readings[0] / 1e9), ("f15_ghz", readings[15] / 1e9),
+               ("f_lo_ghz", f_lo / 1e9), ("f_hi_ghz", f_hi / 1e9)]
+    if pick:
+        figures.append(("check_ghz", pick["check_hz"] / 1e9))
+    return figures
 
 
 # -----------------------------------------------------------------------------
@@ -243,17 +251,8 @@ BENCHES = {"coverage": coverage, "bandsel": bandsel, "stress": stress}
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python -m howlo.sims {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[0]](environment())
-    except (BenchError, MeasureError, TrimError, RawError) as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return dispatch("howlo.sims", BENCHES, argv, environment,
+                    (BenchError, MeasureError, TrimError, RawError))
 
 
 if __name__ == "__main__":

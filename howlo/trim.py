@@ -21,6 +21,14 @@ class TrimError(ValueError):
     pass
 
 
+class NoBandError(TrimError):
+    """No code holds the target; code is the one that comes nearest."""
+
+    def __init__(self, message, code):
+        super().__init__(message)
+        self.code = code
+
+
 # -----------------------------------------------------------------------------
 # Scaling and selection
 # -----------------------------------------------------------------------------
@@ -87,8 +95,8 @@ def select(f0, f15, temp=27.0, vdd=1.8, model=None):
         raise TrimError(str(error)) from None
 
     if margin < 0:
-        raise TrimError(f"no code holds {F_TARGET / 1e9:g} GHz "
-                        f"(best is code {code}, {margin / 1e9:.3f} GHz short)")
+        raise NoBandError(f"no code holds {F_TARGET / 1e9:g} GHz "
+                          f"(best is code {code}, {margin / 1e9:.3f} GHz short)", code)
 
     _, f_lo, f_hi = edges[code]
     return {

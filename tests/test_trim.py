@@ -12,7 +12,7 @@ import pytest
 
 from howlo.measure import band_margin
 from howlo.model import Model
-from howlo.trim import TrimError, main, select
+from howlo.trim import NoBandError, TrimError, main, select
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "params_case.json"
@@ -149,6 +149,18 @@ def test_band_just_short_of_target_raises(model):
     device = shifted_to(model, 77.3e9)
     with pytest.raises(TrimError, match="no code"):
         select(*readings(device), model=model)
+
+
+def test_refusal_above_names_code_15(model):
+    with pytest.raises(NoBandError) as refusal:
+        select(*readings(shifted_to(model, 77.3e9)), model=model)
+    assert refusal.value.code == 15
+
+
+def test_refusal_below_names_code_0(model):
+    with pytest.raises(NoBandError) as refusal:
+        select(*readings(model.scaled(1.25, 0.0)), model=model)
+    assert refusal.value.code == 0
 
 
 @pytest.mark.parametrize("temp, vdd", [(float("nan"), 1.8), (27.0, 0.3), (27.0, "1.8"), (600.0, 1.8)])

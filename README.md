@@ -40,7 +40,7 @@ every corner.
 | power | <= 60 mW | 54.3 mW | tt | met |
 | model | <= 0.4 GHz | not measured |  | bench not built, pending |
 | main_tt (band selection) | >= 0.5 GHz | 0.541 GHz | tt | met |
-| main (band selection) | >= 0.5 GHz | no code holds 77 GHz | ss, ff, ss_cold | missed, pending |
+| main (band selection) | >= 0.5 GHz | -1.77 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
 | phase_noise (stretch) | <= -85 dBc/Hz | not measured |  | bench not built |
 | pushing (stretch) | <= 0.5 GHz/V | 1.04 GHz/V | ss | missed |
 | cm_margin (own) | < 0.8 | 0.0018 | ss | met |

@@ -77,7 +77,7 @@ schematic. Each row is the worst over the corners that the row names.
 | power | <= 60 mW | 54.3 mW | tt | met |
 | model | <= 0.4 GHz | not measured |  | bench not built, pending |
 | main_tt (band selection) | >= 0.5 GHz | 0.541 GHz | tt | met |
-| main (band selection) | >= 0.5 GHz | no code holds 77 GHz | ss, ff, ss_cold | missed, pending |
+| main (band selection) | >= 0.5 GHz | -1.77 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
 | phase_noise (stretch) | <= -85 dBc/Hz | not measured |  | bench not built |
 | pushing (stretch) | <= 0.5 GHz/V | 1.04 GHz/V | ss | missed |
 | cm_margin (own) | < 0.8 | 0.0018 | ss | met |
@@ -156,7 +156,7 @@ Each figure is printed by one bench, as listed below.
 | tran | deck, transient | frequency, swing, start-up, pout, supply power at codes 0 and 15, even-mode decay |
 | stress | command | peak Vce of every npn13G2 and peak voltage of every sg13_lv terminal pair at codes 0, 1 and 15 |
 | coverage | command | f_ss edges of all codes scaled by transients at codes 0 and 15, coverage.margin_ghz |
-| bandsel | command | readings at codes 0 and 15, the trim's code and its transient edges, bandsel.margin_ghz |
+| bandsel | command | readings at codes 0 and 15, the trim's code (or the code it finds nearest when it refuses) and that code's transient edges, bandsel.margin_ghz |
 | push | deck, .ac | df/dVDD of f_ss at code 7, vtune 0.9 V |
 | bankq | deck, .ac | bank steps and Q |
 | tailop | deck, op and transient | bias, headroom, start-up and loop step of the tail block |
