@@ -1,6 +1,6 @@
 # =============================================================================
 # sims.py
-# Command benches: band coverage and band selection
+# Command benches: coverage, band selection and stress
 # =============================================================================
 
 import os

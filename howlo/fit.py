@@ -1,0 +1,72 @@
+# =============================================================================
+# fit.py
+# First-cut model parameters from a typical zact run
+# =============================================================================
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from howlo.bench import read_admittance, read_codes
+from howlo.measure import margin_at_root
+from howlo.model import Model, load_params
+
+# One npn13G2 collector-base junction, emitter tied to base, at 77 GHz and
+# 27 C (schematic .ac of a single device): reverse bias (V), capacitance (fF)
+JUNCTION_CV = [(-0.4, 2.055), (-0.3, 1.973), (-0.2, 1.921), (-0.1, 1.883), (0.0, 1.853),
+               (0.3, 1.791), (0.6, 1.749), (0.9, 1.717), (1.2, 1.693)]
+
+
+def junction(params):
+    """Cfix_junction, mc and Cj0 that fit JUNCTION_CV best, with pc0 held."""
+    best = None
+    v = np.array([point[0] for point in JUNCTION_CV])
+    c = np.array([point[1] for point in JUNCTION_CV]) * 1e-15
+    for cfix in np.arange(0.0, 1.6e-15, 0.02e-15):
+        for mc in np.arange(0.10, 0.50, 0.01):
+            model = Model(dict(params, Cfix_junction=0.0, mc=mc, Cj0=1.0))
+            shape = np.array([model.junction_capacitance(x) for x in v])
+            cj0 = float(shape @ (c - cfix) / (shape @ shape))
+            error = float(np.sum((cj0 * shape + cfix - c) ** 2))
+            if best is None or error < best[0]:
+                best = (error, cfix, mc, cj0)
+    return {"Cfix_junction": best[1], "mc": best[2], "Cj0": best[3]}
+
+
+def tank(params, points):
+    """c_fixed0, n and dC_lsb that fit the small-signal resonances best."""
+    best = None
+    for c_fixed in np.arange(60e-15, 200e-15, 2e-15):
+        for n in range(10, 40, 2):
+            for step in np.arange(1.0e-15, 2.4e-15, 0.05e-15):
+                model = Model(dict(params, c_fixed0=c_fixed, n=n, dC_lsb=step))
+                error = sum((model.frequency(code, vtune) - f) ** 2 for code, vtune, f in points)
+                if best is None or error < best[0]:
+                    best = (error, c_fixed, n, step)
+    return {"c_fixed0": best[1], "n": best[2], "dC_lsb": best[3]}, (best[0] / len(points)) ** 0.5
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m howlo.fit ZACT_RUN_FOLDER OUT.json", file=sys.stderr)
+        return 2
+    folder, out = Path(argv[0]), Path(argv[1])
+    params = load_params()
+    points = []
+    for code in read_codes(folder / "zact_codes.txt"):
+        for end, vtune in ((0, 0.2), (1, 1.6)):
+            f, y_core, y_tank = read_admittance(folder / f"zact_{code}_{end}.txt")
+            points.append((code, vtune, margin_at_root(f, y_core, y_tank)[0]))
+    params.update(junction(params))
+    fitted, rms = tank(params, points)
+    params.update(fitted)
+    out.write_text(json.dumps(params, indent=2) + "\n")
+    print(f"rms error = {rms / 1e9:.3f} GHz")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
