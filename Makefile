@@ -26,6 +26,7 @@ tran:
 
 # long Monte Carlo of the margin, samples and failures kept in runs/
 mc:
+	mkdir -p runs
 	signoff sim $(CONFIG) zact --samples $(N) --out build/mc | tee runs/mc_$(N).txt
 
 plots:

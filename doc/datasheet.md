@@ -166,7 +166,7 @@ The 1 mV differential start is placed on the core emitters, because a start
 across the tank would drive 1 mV over the coil's few ohms and kick the tank
 several times harder. A schematic transient of 4 ns at typical takes about
 25 s of CPU time, and the spec check of the whole sign-off run took
-20 minutes on 8 cores.
+20 to 26 minutes on 8 cores.
 
 ## 9 Open items
 
