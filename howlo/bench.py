@@ -63,6 +63,14 @@ def read_admittance(path):
     return f, gc + 1j * bc, gt + 1j * bt
 
 
+def zact_runs(folder):
+    """(code, end, f, Y_core, Y_tank, f_ss, margin) of every file a zact run listed."""
+    for code in read_codes(os.path.join(folder, "zact_codes.txt")):
+        for end in (0, 1):
+            f, y_core, y_tank = read_admittance(os.path.join(folder, f"zact_{code}_{end}.txt"))
+            yield (code, end, f, y_core, y_tank) + margin_at_root(f, y_core, y_tank)
+
+
 # -----------------------------------------------------------------------------
 # zact
 # -----------------------------------------------------------------------------
@@ -90,13 +98,10 @@ def zact(folder):
     """Worst odd-mode margin over codes and tuning ends, and the even-mode margin."""
     figures = []
     margins = []
-    for code in read_codes(os.path.join(folder, "zact_codes.txt")):
-        for end, name in ((0, "lo"), (1, "hi")):
-            f, y_core, y_tank = read_admittance(os.path.join(folder, f"zact_{code}_{end}.txt"))
-            f_ss, margin = margin_at_root(f, y_core, y_tank)
-            margins.append(margin)
-            if code in (0, 15):
-                figures.append((f"fss_c{code}_{name}_ghz", f_ss / 1e9))
+    for code, end, _, _, _, f_ss, margin in zact_runs(folder):
+        margins.append(margin)
+        if code in (0, 15):
+            figures.append((f"fss_c{code}_{('lo', 'hi')[end]}_ghz", f_ss / 1e9))
     figures.append(("margin", min(margins)))
 
     # The even mode is judged where its susceptance is smallest: at a root
@@ -184,16 +189,13 @@ def push(folder):
 def impedance_table(folder, step=5):
     """Lines of Z_core against f for each code and end a zact run wrote, with the margin."""
     lines = []
-    for code in read_codes(os.path.join(folder, "zact_codes.txt")):
-        for end, name in ((0, "0.2 V"), (1, "VDD - 0.2 V")):
-            f, y_core, y_tank = read_admittance(os.path.join(folder, f"zact_{code}_{end}.txt"))
-            f_ss, margin = margin_at_root(f, y_core, y_tank)
-            z_core = 1 / y_core
-            lines.append(f"code {code}, vtune {name}")
-            lines.append(f"  {'f (GHz)':>9}  {'Re Z_core (ohm)':>16}  {'Im Z_core (ohm)':>16}")
-            for k in range(0, f.size, step):
-                lines.append(f"  {f[k] / 1e9:9.2f}  {z_core[k].real:16.2f}  {z_core[k].imag:16.2f}")
-            lines.append(f"  f_ss = {f_ss / 1e9:.3f} GHz, -Re Y_core / Re Y_tank = {margin:.3f}")
+    for code, end, f, y_core, _, f_ss, margin in zact_runs(folder):
+        z_core = 1 / y_core
+        lines.append(f"code {code}, vtune {('0.2 V', 'VDD - 0.2 V')[end]}")
+        lines.append(f"  {'f (GHz)':>9}  {'Re Z_core (ohm)':>16}  {'Im Z_core (ohm)':>16}")
+        for k in range(0, f.size, step):
+            lines.append(f"  {f[k] / 1e9:9.2f}  {z_core[k].real:16.2f}  {z_core[k].imag:16.2f}")
+        lines.append(f"  f_ss = {f_ss / 1e9:.3f} GHz, -Re Y_core / Re Y_tank = {margin:.3f}")
     return lines
 
 

@@ -9,8 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from howlo.bench import read_admittance, read_codes
-from howlo.measure import margin_at_root
+from howlo.bench import zact_runs
 from howlo.model import Model, load_params
 
 # One npn13G2 collector-base junction, emitter tied to base, at 77 GHz and
@@ -55,11 +54,8 @@ def main(argv=None):
         return 2
     folder, out = Path(argv[0]), Path(argv[1])
     params = load_params()
-    points = []
-    for code in read_codes(folder / "zact_codes.txt"):
-        for end, vtune in ((0, 0.2), (1, 1.6)):
-            f, y_core, y_tank = read_admittance(folder / f"zact_{code}_{end}.txt")
-            points.append((code, vtune, margin_at_root(f, y_core, y_tank)[0]))
+    points = [(code, (0.2, 1.6)[end], f_ss)
+              for code, end, _, _, _, f_ss, _ in zact_runs(folder)]
     params.update(junction(params))
     fitted, rms = tank(params, points)
     params.update(fitted)

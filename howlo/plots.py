@@ -6,8 +6,7 @@
 import os
 import sys
 
-from howlo.bench import BenchError, read_admittance, read_codes, read_wrdata
-from howlo.measure import margin_at_root
+from howlo.bench import BenchError, read_admittance, read_codes, read_wrdata, zact_runs
 
 RUN = "build/signoff/howlo/spec"
 OUT = "doc/plots"
@@ -24,10 +23,8 @@ def tuning(plt, source):
     """f_ss at both tuning ends against code."""
     codes = read_codes(os.path.join(source, "zact_codes.txt"))
     edges = {end: [] for end in (0, 1)}
-    for code in codes:
-        for end in (0, 1):
-            f, y_core, y_tank = read_admittance(os.path.join(source, f"zact_{code}_{end}.txt"))
-            edges[end].append(margin_at_root(f, y_core, y_tank)[0] / 1e9)
+    for _, end, _, _, _, f_ss, _ in zact_runs(source):
+        edges[end].append(f_ss / 1e9)
     figure, axes = plt.subplots(figsize=(5, 3.2))
     axes.fill_between(codes, edges[0], edges[1], alpha=0.3, label="vtune 0.2 V to VDD - 0.2 V")
     axes.plot(codes, edges[0], "o-", markersize=3)
