@@ -3,6 +3,9 @@
 # Benches, Monte Carlo, plots and tests
 # =============================================================================
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG  ?= signoff/howlo.toml
 CORNER  ?= tt
 VDD     ?=
@@ -10,11 +13,21 @@ TEMP    ?=
 CODE    ?= -1
 VTUNE   ?=
 N       ?= 200
+JOBS    ?=
+J        = $(if $(JOBS),-j $(JOBS))
 
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --at sel_code=$(CODE) \
      $(if $(VTUNE),--at vtune=$(VTUNE))
 
-.PHONY: zact tran mc plots test signoff
+.PHONY: gds zact tran mc plots test signoff budget crossings
+
+# leaf cell layouts, one GDS a cell
+PYTHON_EXE   ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds:
+	$(PYTHON_EXE) layout/draw.py build/gds
 
 # single benches
 zact:
@@ -24,10 +37,27 @@ zact:
 tran:
 	signoff sim $(CONFIG) tran --corner $(CORNER) $(AT) --out build/tran
 
-# long Monte Carlo of the margin, samples and failures kept in runs/
+# long Monte Carlo of the margin at 1.62 V, every sample and every one below
+# the row's 1.2 kept in runs/
+MC_CORNER ?= ss
+
 mc:
 	mkdir -p runs
-	signoff sim $(CONFIG) zact --samples $(N) --out build/mc | tee runs/mc_$(N).txt
+	signoff sim $(CONFIG) zact --corner $(MC_CORNER) --at vdd=1.62 --samples $(N) $(J) \
+	    --out build/mc | tee runs/mc_$(N).txt
+	grep -e '^row' -e '^negres' build/mc/spec/values.csv > runs/mc_$(N).csv
+	awk -F, '$$1 == "negres" && $$3 < 1.2' runs/mc_$(N).csv > runs/mc_$(N)_below.csv
+	echo "samples below 1.2: $$(wc -l < runs/mc_$(N)_below.csv)" | tee -a runs/mc_$(N).txt
+
+# budget benches and the crossings, outside CI
+budget:
+	signoff sim design/budget.toml tailsweep --corner ss --at vdd=1.62 --out build/budget/tailsweep
+	signoff sim design/budget.toml bankfom --corner ss --schematic --out build/budget/bankfom
+
+crossings:
+	signoff sim design/crossings.toml bankq tailop zact tran $(J) \
+	    --corner x_ss_cold,x_ff_hot_low,x_ff_wcs,x_ss_bcs --samples 0 --out build/crossings \
+	    | tee runs/crossings.txt
 
 plots:
 	python3 -m howlo.plots

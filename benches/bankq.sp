@@ -67,6 +67,25 @@ let rim = imag(r)
 set bit_on_re = "$&rre"
 set bit_on_im = "$&rim"
 
+* bits 1 to 3 alone
+alterparam code = 2
+reset
+ac lin 1 77e9 77e9
+let yim = imag(-i(vdrive))
+set bit1_im = "$&yim"
+
+alterparam code = 4
+reset
+ac lin 1 77e9 77e9
+let yim = imag(-i(vdrive))
+set bit2_im = "$&yim"
+
+alterparam code = 8
+reset
+ac lin 1 77e9 77e9
+let yim = imag(-i(vdrive))
+set bit3_im = "$&yim"
+
 * all bits on
 alterparam code = 15
 reset
@@ -85,6 +104,9 @@ let i_vsw = abs(i(vswsrc)) * 1e6
 let c_off = 2e15 * $off_im / omega
 let c_on = 2e15 * $all_im / omega
 let step_lsb = 2e15 * ($lsb_im - $off_im) / omega
+let step_bit1 = 2e15 * ($bit1_im - $off_im) / omega
+let step_bit2 = 2e15 * ($bit2_im - $off_im) / omega
+let step_bit3 = 2e15 * ($bit3_im - $off_im) / omega
 let q_off = $off_im / $off_re
 let q_on_all = $all_im / $all_re
 
@@ -94,6 +116,9 @@ let q_on_lsb = $bit_on_re / (-1 * $bit_on_im)
 let ratio_lsb = $bit_on_re / $bit_off_re
 
 echo "step_lsb_ff = $&step_lsb"
+echo "step_bit1_ff = $&step_bit1"
+echo "step_bit2_ff = $&step_bit2"
+echo "step_bit3_ff = $&step_bit3"
 echo "c_off_ff = $&c_off"
 echo "c_on_ff = $&c_on"
 echo "q_on_lsb = $&q_on_lsb"

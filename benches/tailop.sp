@@ -7,13 +7,11 @@ tailop: operating point, headroom and start-up of the tail block
 * Supply and reference
 *------------------------------------------------------------------------------
 * The ramps only act in the transient, which starts from zero (uic). The
-* reference steps by 10 % at 1 us and the plate load by 50 uA at 2 us.
+* reference steps by 10 % at 1 us, the plate load by 50 uA at 2 us and the
+* load on vbn by 20 uA at 3 us.
 vsupply        vdd        0         dc {vdd}  pwl(0 0 100n {vdd})
 iref           vdd        iref      dc 200u   pwl(0 0 100n 200u 1u 200u 1.001u 220u)
-
-* bits 2 and 3 high: all six legs a side on
-vbits          bits         0    dc {vdig}
-xtail          vdd iref ep en vbn vb vvb vsw vdb bits bits 0  tail
+xtail          vdd iref ep en vbn vbf vb vvb vsw vdb 0  tail
 
 *------------------------------------------------------------------------------
 * Core stand-in
@@ -39,21 +37,17 @@ vtail_p        core_p     ep        dc 0
 vtail_n        core_n     en        dc 0
 
 *------------------------------------------------------------------------------
-* Buffer sink stand-in, two unit legs per side
+* Buffer sink stand-in, one unit per side
 *------------------------------------------------------------------------------
 * buffer emitter level
 vbuffer        buffer     0         dc {vdd-0.95}  pwl(0 0 100n {vdd-0.95})
 vbuf_p         buffer     buf_p     dc 0
 vbuf_n         buffer     buf_n     dc 0
 
-xsink_p1       buf_p      vbn       sink_p1   0  npn13G2  Nx=1
-xsink_degen_p1 sink_p1    0         0  rppd   w=10u  l=0.8u
-xsink_p2       buf_p      vbn       sink_p2   0  npn13G2  Nx=1
-xsink_degen_p2 sink_p2    0         0  rppd   w=10u  l=0.8u
-xsink_n1       buf_n      vbn       sink_n1   0  npn13G2  Nx=1
-xsink_degen_n1 sink_n1    0         0  rppd   w=10u  l=0.8u
-xsink_n2       buf_n      vbn       sink_n2   0  npn13G2  Nx=1
-xsink_degen_n2 sink_n2    0         0  rppd   w=10u  l=0.8u
+xsink_p        buf_p      vbf       sink_p    0  npn13G2  Nx=2
+xsink_degen_p  sink_p     0         0  rppd   w=10u  l=0.7u
+xsink_n        buf_n      vbf       sink_n    0  npn13G2  Nx=2
+xsink_degen_n  sink_n     0         0  rppd   w=10u  l=0.7u
 
 *------------------------------------------------------------------------------
 * Bank plate load
@@ -61,8 +55,13 @@ xsink_degen_n2 sink_n2    0         0  rppd   w=10u  l=0.8u
 rplate         vdb        vsw       1.5k
 iplate_step    vdb        vsw       dc 0  pwl(0 0 2u 0 2.001u 50u)
 
+*------------------------------------------------------------------------------
+* Load step on the leg bias line
+*------------------------------------------------------------------------------
+ivbn_step      vbn        0         dc 0  pwl(0 0 3u 0 3.001u 20u)
+
 .control
-* operating point
+* operating point, all six legs a side on
 op
 let i_tail_p  = i(vtail_p)*1000
 let i_tail_n  = i(vtail_n)*1000
@@ -70,7 +69,9 @@ let i_tail    = (i_tail_p + i_tail_n)/2
 let i_buf     = (i(vbuf_p) + i(vbuf_n))*500
 let i_bias    = -i(vsupply)*1000 - i_tail_p - i_tail_n
 set op_tail = "$&i_tail_p"
+set op_buf  = "$&i_buf"
 set op_vbn  = "$&v(vbn)"
+set op_vbf  = "$&v(vbf)"
 set op_vvb  = "$&v(vvb)"
 set op_vdb  = "$&v(vdb)"
 set op_vsw  = "$&v(vsw)"
@@ -80,47 +81,96 @@ echo "v_vb = $&v(vb)"
 echo "v_vvb = $&v(vvb)"
 echo "v_vsw = $&v(vsw)"
 echo "v_vdb = $&v(vdb)"
+echo "v_vbn = $&v(vbn)"
+echo "v_vbf = $&v(vbf)"
 echo "v_iref = $&v(iref)"
 echo "i_bias_ma = $&i_bias"
+
 
 * tails at the swing trough
 alter vtail_p dc = 0.2
 alter vtail_n dc = 0.2
 op
-let vce_all = vector(8)
-let vce_all[0] = v(ep) - v(xtail.degen_p1)
-let vce_all[1] = v(ep) - v(xtail.degen_p2)
-let vce_all[2] = v(ep) - v(xtail.degen_p3)
-let vce_all[3] = v(ep) - v(xtail.degen_p4)
-let vce_all[4] = v(en) - v(xtail.degen_n1)
-let vce_all[5] = v(en) - v(xtail.degen_n2)
-let vce_all[6] = v(en) - v(xtail.degen_n3)
-let vce_all[7] = v(en) - v(xtail.degen_n4)
+let vce_all = vector(24)
+let vce_all[0]  = v(ep) - v(xtail.fdegen_p1)
+let vce_all[1]  = v(ep) - v(xtail.fdegen_p2)
+let vce_all[2]  = v(ep) - v(xtail.fdegen_p3)
+let vce_all[3]  = v(ep) - v(xtail.fdegen_p4)
+let vce_all[4]  = v(ep) - v(xtail.fdegen_p5)
+let vce_all[5]  = v(ep) - v(xtail.fdegen_p6)
+let vce_all[6]  = v(en) - v(xtail.fdegen_n1)
+let vce_all[7]  = v(en) - v(xtail.fdegen_n2)
+let vce_all[8]  = v(en) - v(xtail.fdegen_n3)
+let vce_all[9]  = v(en) - v(xtail.fdegen_n4)
+let vce_all[10] = v(en) - v(xtail.fdegen_n5)
+let vce_all[11] = v(en) - v(xtail.fdegen_n6)
+let vce_all[12] = v(ep) - v(xtail.rdegen_p1)
+let vce_all[13] = v(ep) - v(xtail.rdegen_p2)
+let vce_all[14] = v(ep) - v(xtail.rdegen_p3)
+let vce_all[15] = v(ep) - v(xtail.rdegen_p4)
+let vce_all[16] = v(ep) - v(xtail.rdegen_p5)
+let vce_all[17] = v(ep) - v(xtail.rdegen_p6)
+let vce_all[18] = v(en) - v(xtail.rdegen_n1)
+let vce_all[19] = v(en) - v(xtail.rdegen_n2)
+let vce_all[20] = v(en) - v(xtail.rdegen_n3)
+let vce_all[21] = v(en) - v(xtail.rdegen_n4)
+let vce_all[22] = v(en) - v(xtail.rdegen_n5)
+let vce_all[23] = v(en) - v(xtail.rdegen_n6)
 let vce_min   = vecmin(vce_all)
 let i_trough  = (i(vtail_p) + i(vtail_n))*500
 echo "vce_tail_min_v = $&vce_min"
 echo "i_tail_trough_ma = $&i_trough"
 
-* start-up from zero supply, then reference and plate steps
+* start-up from zero supply, then reference, plate and vbn load steps
 alter vtail_p dc = 0
 alter vtail_n dc = 0
-save vbn vvb vdb vsw i(vtail_p)
-tran 1n 3u 0 1n uic
+save vbn vbf vvb vdb vsw i(vtail_p) i(vbuf_p)
+tran 0.1n 4u 0 1n uic
 linearize
 let i_tr      = i(vtail_p)*1000
-let errs      = vector(5)
-let errs[0]   = abs(i_tr[990]/$op_tail - 1)
-let errs[1]   = abs(v(vbn)[990]/$op_vbn - 1)
-let errs[2]   = abs(v(vvb)[990]/$op_vvb - 1)
-let errs[3]   = abs(v(vdb)[990]/$op_vdb - 1)
-let errs[4]   = abs(v(vsw)[990]/$op_vsw - 1)
+let i_bt      = i(vbuf_p)*1000
+let errs      = vector(7)
+let errs[0]   = abs(i_tr[9900]/$op_tail - 1)
+let errs[1]   = abs(i_bt[9900]/$op_buf - 1)
+let errs[2]   = abs(v(vbn)[9900]/$op_vbn - 1)
+let errs[3]   = abs(v(vbf)[9900]/$op_vbf - 1)
+let errs[4]   = abs(v(vvb)[9900]/$op_vvb - 1)
+let errs[5]   = abs(v(vdb)[9900]/$op_vdb - 1)
+let errs[6]   = abs(v(vsw)[9900]/$op_vsw - 1)
 let startup_error = 100*vecmax(errs)
-let vbn_rise  = v(vbn)[1990] - v(vbn)[990]
-let overshoot = 100*(vecmax(v(vbn)[1000,1500]) - v(vbn)[1990])/vbn_rise
-let dip       = 1000*(v(vdb)[2990] - vecmin(v(vdb)[2000,2500]))
 echo "startup_error_pct = $&startup_error"
+
+* reference loop: vbf after the iref step
+let vbf_rise  = v(vbf)[19900] - v(vbf)[9900]
+let flat_overshoot = 100*(vecmax(v(vbf)[10000,15000]) - v(vbf)[19900])/vbf_rise
+
+* leg loop: ring of vbn after the load step, over its first dip
+let window    = v(vbn)[30000,31000]
+let k         = 0
+let k_low     = 0
+while k < 1001
+  if window[k] < window[k_low]
+    let k_low = k
+  end
+  let k = k + 1
+end
+let k_ring    = 30000 + k_low
+set ring_from = "$&k_ring"
+let vbn_dip   = v(vbn)[39900] - window[k_low]
+let ptat_overshoot = 100*(vecmax(v(vbn)[$ring_from,35000]) - v(vbn)[39900])/vbn_dip
+* An overdamped step peaks at its final value, which reads as zero here.
+let both      = vector(3)
+let both[0]   = flat_overshoot
+let both[1]   = ptat_overshoot
+let both[2]   = 0
+let overshoot = vecmax(both)
+let dip       = 1000*(v(vdb)[29900] - vecmin(v(vdb)[20000,25000]))
+echo "flat_step_overshoot_pct = $&flat_overshoot"
+echo "ptat_step_overshoot_pct = $&ptat_overshoot"
 echo "ref_step_overshoot_pct = $&overshoot"
 echo "plate_step_dip_mv = $&dip"
+let vbn_dip_mv = 1000*vbn_dip
+echo "vbn_step_dip_mv = $&vbn_dip_mv"
 .endc
 
 .end

@@ -5,7 +5,10 @@ tran: frequency, swing, start-up, output power and supply power
 * ============================================================================
 * Trapezoidal steps of at most 0.2 ps (T/64) from the operating point, so
 * the HBTs start at their self-heated temperature. A third run starts from
-* an even-mode offset of the same size, which must decay.
+* an even-mode offset of the same size, which must decay. The drawn cells
+* are not exactly symmetric, so that start also seeds the odd mode, and the
+* post script judges the even mode only until the odd mode has grown to the
+* size of the start.
 
 .include benches/macro.inc
 .options method=trap
@@ -33,19 +36,19 @@ foreach c $codes
   alterparam vep = $xps
   alterparam ven = $xns
   reset
-  tran 0.2p 4n 0 0.2p
+  tran 0.2p 3n 0 0.2p
   let vd   = v(xdut.tp) - v(xdut.tn)
   let isup = -i(vsupply)
   wrdata tran_{$c}.txt vd v(outp) v(outn) isup v(vdd)
   destroy all
 end
 
-* even-mode start at code 0
+* even-mode start at code 0, both emitters 1 mV up
 alterparam code = 0
 reset
 op
-let xp = v(xdut.ep)
-let xn = v(xdut.en) + 1m
+let xp = v(xdut.ep) + 0.5m
+let xn = v(xdut.en) + 1.5m
 set xps = "$&xp"
 set xns = "$&xn"
 alterparam vep = $xps

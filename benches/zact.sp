@@ -3,9 +3,10 @@ zact: core and tank admittance at the small-signal resonance
 * zact.sp
 * Y_core and Y_tank over every code and both tuning ends
 * ============================================================================
-* The window spans 10 % on each side of the expected f_ss of each code. The
-* post script finds the single root of Im(Y_core + Y_tank) and fails on none
-* or more than one. The even-mode run sweeps from 1 GHz to 300 GHz, because
+* One sweep a code, because every .ac solves its own operating point and
+* that is most of the run time. The post script takes the window of 10 % on
+* each side of the first rising zero of Im(Y_core + Y_tank), finds the single
+* root there and fails on none or more than one. The even-mode run sweeps from 1 GHz to 300 GHz, because
 * the centre-tap resistance can leave that mode with no resonance at all.
 
 .include benches/split.inc
@@ -35,17 +36,7 @@ foreach c $codes
       alterparam vtune = $vhis
     end
     reset
-    * expected f_ss from a coarse sweep, where Im(Y_core + Y_tank) rises
-    * through zero; a sweep with no crossing stops the run with an error
-    ac lin 36 50g 120g
-    let bsum = imag(0.5 / (v(tp) - v(tn)))
-    meas ac fexp_hz when bsum = 0 rise = 1
-    let fa = 0.9 * fexp_hz
-    let fb = 1.1 * fexp_hz
-    set fas = "$&fa"
-    set fbs = "$&fb"
-    destroy all
-    ac lin 61 $fas $fbs
+    ac lin 141 50g 120g
     let vd   = v(tp) - v(tn)
     let ic   = (i(vip) - i(vin)) / 2
     let yc   = ic / vd

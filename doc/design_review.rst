@@ -156,3 +156,61 @@ with what was done about each.
      - Code 1 is in the stress bench, and vsw of 0.1 V keeps the lowest
        plate above 0.05 V.
      - ``stress`` bench at codes 0, 1 and 15.
+
+3 Review of the tank after the first cut
+----------------------------------------
+
+The revised tank was reviewed against the specification before it was sized.
+The cases found and their coverage are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - -Re Y_core flattens with tail current near r = 1, so more current alone
+       cannot carry a larger bank at code 15, ss, 1.62 V, 125 C.
+     - high
+     - The core grew in devices, C1 and C2 together with its current, and
+       the tail current rises with temperature above 27 C.
+     - ``tailsweep`` bench (``design/budget.toml``), the margin against
+       extra tail current at code 15, ss, 1.62 V, 125 C, tabled in the
+       datasheet budget.
+   * - T2
+     - Off-state plates biased near 1.2 V reach 1.51 V to gate and bulk at
+       ff with the off plate's swing.
+     - high
+     - vdb stays at 0.55 V, below 1.32 V less the off plate swing at ff.
+     - ``stress`` bench at code 0, vtune stepped from 0.2 V to VDD - 0.2 V
+       in one transient.
+   * - T3
+     - A switch sized for Con/Coff near 2 has an on-state Q of 3.9.
+     - medium
+     - Switches sized for Con/Coff of about 1.75.
+     - ``bank_q`` row (``bankq.q_on_lsb`` at least 5) and the ``bankfom``
+       budget bench.
+   * - T4
+     - Meeting the varactor Vce by a higher vvb forward-biases the junction
+       at vtune = 0.2 V and shifts the bases by the rectified current.
+     - medium
+     - The swing at ff fell with the larger tank, and vvb is unchanged.
+     - ``stress`` bench, ``vvb_shift_mv`` and ``var_base_shift_mv`` read
+       before the vtune step at vtune = 0.2 V.
+   * - T5
+     - Buffer sinks mirrored from a tail that follows temperature starve the
+       follower at -40 C.
+     - medium
+     - The buffer sinks sit on their own bias line, flat over temperature.
+     - ``pout`` row at every corner, ff and ss_cold among them.
+   * - T6
+     - The large-signal drop compresses the corners' spread and follows the
+       excess margin, not the swing.
+     - medium
+     - The budget keeps the measured drop.
+     - ``coverage`` bench, ``ratio_c0_lo`` and ``ratio_c15_lo`` at every
+       corner and temperature.

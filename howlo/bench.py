@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from howlo.measure import (MeasureError, cycle_peaks, frequency, margin_at_root,
-                           pout_dbm, startup_time)
+                           margin_in_window, pout_dbm, startup_time)
 
 
 class BenchError(ValueError):
@@ -68,7 +68,7 @@ def zact_runs(folder):
     for code in read_codes(os.path.join(folder, "zact_codes.txt")):
         for end in (0, 1):
             f, y_core, y_tank = read_admittance(os.path.join(folder, f"zact_{code}_{end}.txt"))
-            yield (code, end, f, y_core, y_tank) + margin_at_root(f, y_core, y_tank)
+            yield (code, end, f, y_core, y_tank) + margin_in_window(f, y_core, y_tank)
 
 
 # -----------------------------------------------------------------------------
@@ -135,15 +135,30 @@ def oscillation(path):
     return {"f": f, "swing": swing, "start": start, "pout": pout, "power": power}
 
 
-def even_mode_decay(path):
-    """Largest even-mode deviation in the last half over that of the first tenth."""
+EVEN_START = 1e-3
+EVEN_POINTS = 20
+
+
+def even_mode_decay(path, start=EVEN_START):
+    """Largest even-mode deviation in the last half over that of the first tenth.
+
+    The window ends where the odd mode, seeded by the start through the
+    layout's asymmetry, first reaches the size of the start, because its
+    harmonics then show in the common mode too.
+    """
     t, (vc, vd) = read_wrdata(path, 2)
-    settled = vc[t >= 0.9 * t[-1]].mean()
+    grown = np.nonzero(np.abs(vd) >= start)[0]
+    end = t[grown[0]] if grown.size else t[-1]
+    if np.count_nonzero(t <= 0.1 * end) < EVEN_POINTS:
+        raise BenchError(f"the odd mode reaches {start:g} V after {end:.3g} s, too soon to judge")
+    inside = t <= end
+    t, vc = t[inside], vc[inside]
+    settled = vc[t >= 0.9 * end].mean()
     deviation = np.abs(vc - settled)
-    first = deviation[t <= 0.1 * t[-1]].max()
+    first = deviation[t <= 0.1 * end].max()
     if first <= 0:
         raise BenchError("the even-mode start left no deviation")
-    return float(deviation[t >= 0.5 * t[-1]].max() / first)
+    return float(deviation[t >= 0.5 * end].max() / first)
 
 
 def tran(folder):
@@ -183,6 +198,46 @@ def push(folder):
 
 
 # -----------------------------------------------------------------------------
+# tailsweep
+# -----------------------------------------------------------------------------
+
+def read_steps(path):
+    """Extra tail currents (mA) that a sweep ran, in its order."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    words = open(path).read().split()
+    try:
+        steps = [float(word) for word in words]
+    except ValueError:
+        raise BenchError(f"{path} holds a word that is not a current") from None
+    if not steps or any(step < 0 for step in steps) or len(set(steps)) != len(steps):
+        raise BenchError(f"{path} lists no step, a negative one or a repeat")
+    return words, steps
+
+
+def tailsweep(folder):
+    """Margin and -Re Y_core at f_ss for each extra tail current, both tuning ends."""
+    words, steps = read_steps(os.path.join(folder, "tailsweep_steps.txt"))
+    figures = []
+    conductance = []
+    for word, step in zip(words, steps):
+        worst = None
+        for end in (0, 1):
+            f, y_core, y_tank = read_admittance(os.path.join(folder, f"tailsweep_{word}_{end}.txt"))
+            f_ss, margin = margin_in_window(f, y_core, y_tank)
+            g_core = -float(np.interp(f_ss, f, y_core.real))
+            if worst is None or margin < worst[0]:
+                worst = (margin, g_core, f_ss)
+        margin, g_core, f_ss = worst
+        conductance.append(g_core)
+        label = f"{step:g}".replace(".", "p")
+        figures += [(f"margin_{label}ma", margin), (f"gcore_{label}ma_ms", g_core * 1e3),
+                    (f"fss_{label}ma_ghz", f_ss / 1e9)]
+    figures.append(("peak_extra_ma", steps[int(np.argmax(conductance))]))
+    return figures
+
+
+# -----------------------------------------------------------------------------
 # Core impedance table
 # -----------------------------------------------------------------------------
 
@@ -215,7 +270,7 @@ def table(argv):
 # Entry
 # -----------------------------------------------------------------------------
 
-BENCHES = {"zact": zact, "tran": tran, "push": push}
+BENCHES = {"zact": zact, "tran": tran, "push": push, "tailsweep": tailsweep}
 
 
 def main(argv=None):

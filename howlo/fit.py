@@ -1,6 +1,6 @@
 # =============================================================================
 # fit.py
-# First-cut model parameters from a typical zact run
+# Model parameters from a typical zact run
 # =============================================================================
 
 import json
@@ -35,16 +35,26 @@ def junction(params):
 
 
 def tank(params, points):
-    """c_fixed0, n and dC_lsb that fit the small-signal resonances best."""
-    best = None
-    for c_fixed in np.arange(60e-15, 200e-15, 2e-15):
-        for n in range(10, 40, 2):
-            for step in np.arange(1.0e-15, 2.4e-15, 0.05e-15):
-                model = Model(dict(params, c_fixed0=c_fixed, n=n, dC_lsb=step))
-                error = sum((model.frequency(code, vtune) - f) ** 2 for code, vtune, f in points)
-                if best is None or error < best[0]:
-                    best = (error, c_fixed, n, step)
-    return {"c_fixed0": best[1], "n": best[2], "dC_lsb": best[3]}, (best[0] / len(points)) ** 0.5
+    """c_fixed0, n and dC_lsb from the small-signal resonances, by linear least squares.
+
+    1 / ((2 pi f)^2 L) - C_bank_off = c_fixed0 + n C_unit(vtune) + code dC_lsb
+    holds at every code and tuning end, with the junction law already fitted,
+    so the three unknowns follow from one linear solve, in fF to keep the
+    columns of one scale.
+    """
+    unit = Model(dict(params, c_fixed0=1e-30, n=1.0, dC_lsb=1e-30))
+    femto = 1e15
+    rows, target = [], []
+    for code, vtune, f in points:
+        rows.append([1.0, unit.varactor_capacitance(vtune) * femto, float(code)])
+        c_tank = 1 / ((2 * np.pi * f) ** 2 * params["L"])
+        target.append((c_tank - unit.bank_capacitance(0)) * femto)
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(target), rcond=None)
+    c_fixed, n, step = (float(value) for value in solution)
+    fitted = {"c_fixed0": c_fixed / femto, "n": n, "dC_lsb": step / femto}
+    model = Model(dict(params, **fitted))
+    error = [model.frequency(code, vtune) - f for code, vtune, f in points]
+    return fitted, float(np.sqrt(np.mean(np.square(error)))), float(np.max(np.abs(error)))
 
 
 def main(argv=None):
@@ -57,10 +67,10 @@ def main(argv=None):
     points = [(code, (0.2, 1.6)[end], f_ss)
               for code, end, _, _, _, f_ss, _ in zact_runs(folder)]
     params.update(junction(params))
-    fitted, rms = tank(params, points)
+    fitted, rms, worst = tank(params, points)
     params.update(fitted)
     out.write_text(json.dumps(params, indent=2) + "\n")
-    print(f"rms error = {rms / 1e9:.3f} GHz")
+    print(f"rms error = {rms / 1e9:.3f} GHz, worst = {worst / 1e9:.3f} GHz")
     return 0
 
 

@@ -230,6 +230,28 @@ def single_root(f, y):
     return float(f[left] - im[left] * (f[right] - f[left]) / (im[right] - im[left]))
 
 
+def resonance_window(f, y, span=0.1):
+    """Mask of the sweep within span of the first rising zero of Im(y)."""
+    f, (y,) = _grid(f, ("admittance", y))
+    span = _number(span, "span")
+    if not 0.0 < span < 1.0:
+        raise MeasureError(f"span must lie in (0, 1), got {span}")
+    im = y.imag
+    rise = np.nonzero((im[:-1] < 0) & (im[1:] >= 0))[0]
+    if rise.size == 0:
+        raise MeasureError("Im(y) never rises through zero in the sweep")
+    k = rise[0]
+    f0 = f[k] - im[k] * (f[k + 1] - f[k]) / (im[k + 1] - im[k])
+    return (f >= (1 - span) * f0) & (f <= (1 + span) * f0)
+
+
+def margin_in_window(f, y_core, y_tank, span=0.1):
+    """margin_at_root inside the window around the first rising zero of Im(Y)."""
+    f, (y_core, y_tank) = _grid(f, ("y_core", y_core), ("y_tank", y_tank))
+    keep = resonance_window(f, y_core + y_tank, span)
+    return margin_at_root(f[keep], y_core[keep], y_tank[keep])
+
+
 def margin_at_root(f, y_core, y_tank):
     """Resonance f_ss and the margin -Re(y_core) / Re(y_tank) there."""
     f, (y_core, y_tank) = _grid(f, ("y_core", y_core), ("y_tank", y_tank))

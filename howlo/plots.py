@@ -65,6 +65,43 @@ def startup(plt, source, code=0):
     return figure
 
 
+def layout(folder="build/gds", out=os.path.join(OUT, "layout.png")):
+    """The three drawn cells side by side, rendered with the kit's layer colours."""
+    import klayout.db as db
+    import klayout.lay as lay
+
+    properties = os.path.join(os.environ.get("PDK_ROOT", ""),
+                              "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if not os.path.isfile(properties):
+        raise BenchError(f"{properties} is missing")
+    board = db.Layout()
+    top = board.create_cell("howlo_cells")
+    x = 0.0
+    for name in ("core", "varactor", "bank"):
+        path = os.path.join(folder, f"{name}.gds")
+        if not os.path.isfile(path):
+            raise BenchError(f"{path} is missing; run make gds first")
+        cell_layout = db.Layout()
+        cell_layout.read(path)
+        source = cell_layout.top_cell()
+        cell = board.create_cell(name)
+        cell.copy_tree(source)
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + 20.0
+    scratch = os.path.join("build", "layout_plot.gds")
+    os.makedirs("build", exist_ok=True)
+    board.write(scratch)
+
+    view = lay.LayoutView()
+    view.load_layout(scratch)
+    view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(out, 1400, 700)
+    return out
+
+
 def main():
     import matplotlib
     matplotlib.use("Agg")
@@ -81,6 +118,11 @@ def main():
     for name, figure in plots.items():
         figure.savefig(os.path.join(OUT, name), dpi=110)
         print(os.path.join(OUT, name))
+    try:
+        print(layout())
+    except BenchError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

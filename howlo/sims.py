@@ -10,7 +10,8 @@ import sys
 import numpy as np
 
 from howlo.bench import BenchError, dispatch, read_admittance, read_wrdata
-from howlo.measure import MeasureError, best_band_margin, frequency, margin_at_root
+from howlo.measure import (MeasureError, best_band_margin, crossings, frequency,
+                           margin_in_window)
 from howlo.raw import RawError, read_raw
 from howlo.trim import NoBandError, TrimError, select
 
@@ -81,8 +82,8 @@ def read_edges(path, tstep):
 # coverage
 # -----------------------------------------------------------------------------
 
-EDGE_STEP = 3.2e-9
-EDGE_STOP = 5.6e-9
+EDGE_STEP = 2.8e-9
+EDGE_STOP = 5.0e-9
 
 
 def coverage(env):
@@ -93,11 +94,7 @@ def coverage(env):
         for end, vtune in ((0, 0.2), (1, vhi)):
             lines += [f"alterparam code = {code}", f"alterparam vtune = {vtune}",
                       f"alterparam vtune_end = {vtune}", "reset",
-                      "ac lin 36 50g 120g", "let bsum = imag(0.5 / (v(tp) - v(tn)))",
-                      "meas ac fexp_hz when bsum = 0 rise = 1",
-                      "let fa = 0.9 * fexp_hz", "let fb = 1.1 * fexp_hz",
-                      'set fas = "$&fa"', 'set fbs = "$&fb"', "destroy all",
-                      "ac lin 61 $fas $fbs",
+                      "ac lin 141 50g 120g",
                       "let vd = v(tp) - v(tn)", "let ic = (i(vip) - i(vin)) / 2",
                       "let yc = ic / vd", "let yt = (0.5 - ic) / vd",
                       "let ycr = real(yc)", "let yci = imag(yc)",
@@ -111,7 +108,7 @@ def coverage(env):
     for code in range(16):
         for end in (0, 1):
             f, y_core, y_tank = read_admittance(os.path.join(env["dir"], f"cov_{code}_{end}.txt"))
-            small[code, end] = margin_at_root(f, y_core, y_tank)[0]
+            small[code, end] = margin_in_window(f, y_core, y_tank)[0]
 
     # Large-signal over small-signal ratio at each tuning end, linear in code
     ratio = {}
@@ -137,7 +134,7 @@ def coverage(env):
 # bandsel
 # -----------------------------------------------------------------------------
 
-READ_STOP = 3.5e-9
+READ_STOP = 3.0e-9
 
 
 def bandsel(env):
@@ -209,6 +206,45 @@ def peak(data, a, b):
     return float(np.max(np.abs(va - vb)))
 
 
+VVB_NODE = "xdut.xring.vvb"
+VARACTOR_PREFIX = "q.xdut.xring.xvar."
+SHIFT_WINDOW = 0.5e-9
+
+
+def rectified_shift(data, nodes, tstep):
+    """Largest move of a node's mean, over the window before tstep, from its start value.
+
+    The transient starts at the operating point, so the start value is the
+    bias without swing and the mean before the vtune step holds the shift
+    that the forward-biased junctions rectify at vtune = 0.2 V.
+    """
+    if "time" not in data:
+        raise BenchError("transient has no time vector")
+    t = data["time"]
+    window = (t >= tstep - SHIFT_WINDOW) & (t < tstep)
+    if np.count_nonzero(window) < 2:
+        raise BenchError("transient has no points before the vtune step")
+    moves = []
+    for node in nodes:
+        key = f"v({node})"
+        if key not in data:
+            raise BenchError(f"transient did not save {key}")
+        v = data[key]
+        moves.append(abs(period_mean(t[window], v[window]) - float(v[0])))
+    return max(moves)
+
+
+def period_mean(t, v):
+    """Mean of v over the whole periods between its first and last rising crossing."""
+    times = crossings(t, v - np.mean(v))
+    if times.size < 2:
+        return float(np.mean(v))
+    inside = (t > times[0]) & (t < times[-1])
+    tw = np.concatenate(([times[0]], t[inside], [times[-1]]))
+    vw = np.interp(tw, t, v)
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (tw[-1] - tw[0]))
+
+
 def stress(env):
     """Peak Vce of every npn13G2 and peak voltage across every sg13_lv pair."""
     run_deck(env, "listing", "benches/macro.inc", "op\nlisting e > listing.txt")
@@ -220,16 +256,23 @@ def stress(env):
                    | {node for quad in mos.values() for node in quad} - {"0"})
 
     vhi = env["vdd"] - 0.2
-    lines = ["save " + " ".join(f"v({node})" for node in nodes) + " v(xdut.ep) v(xdut.en)"]
+    bases = sorted({emitter for name, (_, emitter) in npn.items()
+                    if name.startswith(VARACTOR_PREFIX)})
+    if not bases:
+        raise BenchError("listing holds no varactor device")
+    lines = ["save " + " ".join(f"v({node})" for node in nodes)
+             + f" v(xdut.ep) v(xdut.en) v({VVB_NODE})"]
     for code in STRESS_CODES:
         lines.append(transient(code, 0.2, vhi, STRESS_STEP, STRESS_STOP, f"stress_{code}.txt",
                                "xdut.").replace(f"wrdata stress_{code}.txt vd",
                                                 f"write stress_{code}.raw"))
     run_deck(env, "stress", "benches/macro.inc", "\n".join(lines))
 
-    vce, lv = [], []
+    vce, lv, shift = [], [], []
     for code in STRESS_CODES:
         data = read_raw(os.path.join(env["dir"], f"stress_{code}.raw"))
+        shift.append(rectified_shift(data, [VVB_NODE], STRESS_STEP))
+        shift.append(rectified_shift(data, bases, STRESS_STEP))
         for name, (collector, emitter) in npn.items():
             vce.append((peak(data, collector, emitter), name, code))
         for name, quad in mos.items():
@@ -239,6 +282,7 @@ def stress(env):
     print(f"worst npn13G2 {worst_vce[1]} at code {worst_vce[2]}; "
           f"worst sg13_lv {worst_lv[1]} at code {worst_lv[2]}", file=sys.stderr)
     return [("vce_max_v", worst_vce[0]), ("lv_max_v", worst_lv[0]),
+            ("vvb_shift_mv", max(shift[0::2]) * 1e3), ("var_base_shift_mv", max(shift[1::2]) * 1e3),
             ("npn_count", len(npn)), ("lv_count", len(mos))]
 
 

@@ -3,20 +3,22 @@
 *==============================================================================
 
 * Bit 0 alone (one unit pair, one switch) at ss, 125 C, pin 1.08 V, 77 GHz:
-* Q_on = 5.7, Con/Coff = 1.68
+* Q_on = 5.7, Con/Coff = 1.68 (bankfom, schematic)
 
-* Stress budget at ff, 1.98 V, -40 C, pin 1.32 V, tank 0.25 V peak per side
+* Stress budget at ff, 1.98 V, -40 C, pin 1.32 V, tank 0.60 V peak per side,
+* Con/Coff = 1.74, Q_on = 13.8 (the tank now swings 0.30 to 0.38 V there)
 *   gate, bit on        1.32 V x 0.970     1.28 V to bulk
-*   plate, bit on       0.10 V - 0.05 V    0.05 V, gate to plate 1.23 V
-*   plate, bit off      0.55 V + 0.30 V    0.85 V, plate to gate 0.85 V
-*   plate to plate      2 x 0.30 V         0.60 V, bit off
-* The on-state plate swing is the tank swing over the bit's Q (0.25 V / 5).
-* vsw must stay above 0.05 V, because a plate at 0 V would put 1.33 V on the
-* gate oxide.
+*   plate, bit on       0.10 V - 0.04 V    0.06 V, gate to plate 1.22 V
+*   plate, bit off      0.55 V + 0.26 V    0.81 V, plate to gate 0.81 V
+*   plate to plate      2 x 0.26 V         0.52 V, bit off
+* An off plate swings by (r - 1) / r of the tank, r = Con/Coff, so vdb may
+* rise to 1.32 V - 0.26 V = 1.06 V. The on-state plate swing is the tank
+* swing over the bit's Q (0.60 V / 13.8). vsw must not fall below 0 V,
+* where the plate's trough would put 1.32 V on the gate oxide.
 
-* The switches use the kit's standard model, because its RF model
-* (pspnqs103va) is not in the compiled OSDI. Gate, bulk and junction series
-* resistances are therefore missing, and Q_on reads high.
+* The switches use the kit's standard model, which has no gate, bulk,
+* junction or contact resistance, so Q_on reads high. The estimate beside
+* bit 0's switch is folded into the bankfom bench.
 
 .subckt bank tp tn b0 b1 b2 b3 vsw vdb vss
 
@@ -30,9 +32,11 @@ xrbot0    gate0    vss      vss               rppd          w=0.5u l=120u
 * The gate would follow the plates' even-mode swing (second harmonic)
 * through the divider's 64 kohm and pass 1.32 V at ff. About three times
 * the switch's gate capacitance holds it at RF ground.
-xcg0      gate0    vss                         cap_cmim      w=4.5u l=4.5u
+xcg0      gate0    vss                        cap_cmim      w=4.5u l=4.5u
 
 * capacitor units
+* 1.7 um units (4.3 fF), 2^i a side per bit and 15 in all. Larger units
+* cost the margin at code 15, ss, 125 C more than the mismatch run allowed.
 xcp0_0    tp       platep0                    cap_cmim      w=1.7u l=1.7u
 xcn0_0    tn       platen0                    cap_cmim      w=1.7u l=1.7u
 
@@ -47,9 +51,20 @@ xpull0    bias0    gate0    vsw      vss      sg13_lv_nmos  w=1u l=0.13u ng=1
 
 * switch
 * Odd finger counts give equal source and drain diffusion, so both plates
-* see the same junction. Bits 1 to 3 are 8 to 15 % wider than binary
+* see the same junction. Bits 1 to 3 are 4 to 8 % wider than binary
 * because their shared inner diffusions leave less off-state capacitance
 * per unit than bit 0 has. The extra width restores binary steps at typical.
+* Bit 0 is sized for Con/Coff near 1.7 at ss, 125 C.
+*
+* Series resistance the model lacks, for this switch, from the SG13G2
+* Process Specification (sections 2.7 and 2.14) and, for the junction
+* path, the kit's RF model card (bankfom):
+*   source and drain    4.3 ohm with contacts and Via1 to Via4, each side
+*   gate                10 ohm
+*   junction to well    76 ohm, each side
+* With them bit 0 at ss, 125 C has Q_on = 5.4 and Q_off = 25 (5.7 and 42
+* bare). The gate carries no differential current, so its resistance
+* costs nothing.
 xsw0      platep0  gate0    platen0  vss      sg13_lv_nmos  w=8.5u l=0.13u ng=5
 
 *------------------------------------------------------------------------------
@@ -59,7 +74,7 @@ xsw0      platep0  gate0    platen0  vss      sg13_lv_nmos  w=8.5u l=0.13u ng=5
 * gate divider
 xrtop1    b1       gate1    vss               rppd          w=0.5u l=3.4u
 xrbot1    gate1    vss      vss               rppd          w=0.5u l=120u
-xcg1      gate1    vss                         cap_cmim      w=6.3u l=6.3u
+xcg1      gate1    vss                        cap_cmim      w=6.2u l=6.2u
 
 * capacitor units
 xcp1_0    tp       platep1                    cap_cmim      w=1.7u l=1.7u
@@ -76,7 +91,7 @@ xrfeed1   vdb      bias1    vss               rppd          w=0.5u l=150u
 xpull1    bias1    gate1    vsw      vss      sg13_lv_nmos  w=1u l=0.13u ng=1
 
 * switch
-xsw1      platep1  gate1    platen1  vss      sg13_lv_nmos  w=18.3u l=0.13u ng=9
+xsw1      platep1  gate1    platen1  vss      sg13_lv_nmos  w=17.7u l=0.13u ng=9
 
 *------------------------------------------------------------------------------
 * Bit 2
@@ -85,7 +100,7 @@ xsw1      platep1  gate1    platen1  vss      sg13_lv_nmos  w=18.3u l=0.13u ng=9
 * gate divider
 xrtop2    b2       gate2    vss               rppd          w=0.5u l=3.4u
 xrbot2    gate2    vss      vss               rppd          w=0.5u l=120u
-xcg2      gate2    vss                         cap_cmim      w=8.9u l=8.9u
+xcg2      gate2    vss                        cap_cmim      w=8.7u l=8.7u
 
 * capacitor units
 xcp2_0    tp       platep2                    cap_cmim      w=1.7u l=1.7u
@@ -110,7 +125,7 @@ xrfeed2   vdb      bias2    vss               rppd          w=0.5u l=150u
 xpull2    bias2    gate2    vsw      vss      sg13_lv_nmos  w=1u l=0.13u ng=1
 
 * switch
-xsw2      platep2  gate2    platen2  vss      sg13_lv_nmos  w=38.2u l=0.13u ng=17
+xsw2      platep2  gate2    platen2  vss      sg13_lv_nmos  w=36.3u l=0.13u ng=17
 
 *------------------------------------------------------------------------------
 * Bit 3
@@ -119,7 +134,7 @@ xsw2      platep2  gate2    platen2  vss      sg13_lv_nmos  w=38.2u l=0.13u ng=1
 * gate divider
 xrtop3    b3       gate3    vss               rppd          w=0.5u l=3.4u
 xrbot3    gate3    vss      vss               rppd          w=0.5u l=120u
-xcg3      gate3    vss                         cap_cmim      w=12.6u l=12.6u
+xcg3      gate3    vss                        cap_cmim      w=12.2u l=12.2u
 
 * capacitor units
 xcp3_0    tp       platep3                    cap_cmim      w=1.7u l=1.7u
@@ -160,6 +175,6 @@ xrfeed3   vdb      bias3    vss               rppd          w=0.5u l=150u
 xpull3    bias3    gate3    vsw      vss      sg13_lv_nmos  w=1u l=0.13u ng=1
 
 * switch
-xsw3      platep3  gate3    platen3  vss      sg13_lv_nmos  w=78u l=0.13u ng=33
+xsw3      platep3  gate3    platen3  vss      sg13_lv_nmos  w=73.5u l=0.13u ng=33
 
 .ends bank

@@ -3,8 +3,8 @@
 * Howlo top level with estimated wire loads
 * ============================================================================
 * howlo_tank holds every block but the core, so a bench can break the tank
-* at the core's bases and measure Y_core and Y_tank apart. Wire loads are
-* plain capacitors to vss until the layout gives extracted values.
+* at the core's bases and measure Y_core and Y_tank apart. The wire loads
+* between cells are plain capacitors to vss until the macro is assembled.
 
 .include spice/coil.spice
 
@@ -14,10 +14,11 @@
 xcoil   tp tn vb                               coil
 xvar    tp tn vtune vvb vss                    varactor
 xbank   tp tn b0 b1 b2 b3 vsw vdb vss          bank
-xtail   vdd iref ep en vbn vb vvb vsw vdb b2 b3 vss  tail
-xbuf    vdd tp tn vbn outp outn vss            buffer
+xtail   vdd iref ep en vbn vbf vb vvb vsw vdb vss  tail
+xbuf    vdd tp tn vbf outp outn vss            buffer
 
-* estimated wire loads, about 8 % of the code 0 tank on each tank node
+* estimated wire loads between the cells and to the coil; the wiring inside
+* core, varactor and bank comes from their extracted layouts
 cwtp    tp    vss  9f
 cwtn    tn    vss  9f
 cwep    ep    vss  4f

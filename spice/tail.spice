@@ -1,92 +1,184 @@
 *******************************************************************************
-* tail.spice  Bias, reference loop and tail mirrors of the oscillator
+* tail.spice  Bias lines, reference loops and tail legs
 *******************************************************************************
 
-.subckt tail vdd iref ep en vbn vb vvb vsw vdb b2 b3 vss
+.subckt tail vdd iref ep en vbn vbf vb vvb vsw vdb vss
 
 *------------------------------------------------------------------------------
 * Supply rail (vb, the coil centre tap)
 *------------------------------------------------------------------------------
 * The pull-ups below all hang on vb, and their sum sets its 0.1 V drop.
-xrail        vdd          vb           vss  rppd      w=10u  l=3.8u
-xcap_vb      vb           vss               cap_cmim  w=45u  l=45u
+xrail          vdd            vb             vss  rppd      w=10u  l=3.8u
+xcap_vb        vb             vss                 cap_cmim  w=45u  l=45u
 
 *------------------------------------------------------------------------------
-* Reference loop
+* Reference loop (vbf, flat over temperature)
 *------------------------------------------------------------------------------
 * reference device, collector on the iref pin
-xref         iref         ref_base     ref_emitter  vss  npn13G2  Nx=1
-xref_degen   ref_emitter  vss          vss  rppd      w=4u   l=6.3u
+xref           iref           ref_base       ref_emitter    vss  npn13G2  Nx=1
+xref_degen     ref_emitter    vss            vss  rppd      w=4u   l=6.3u
 
 * The trim diode runs at a low current density. The drop it sets across
-* xtrim_res grows with temperature and cancels the drift of the legs' larger
-* Vbe, which holds the tail current within a few percent from -40 C to 125 C.
-xtrim_res    vbn          ref_base     vss  rppd      w=0.5u l=9.8u
-xtrim        ref_base     ref_base     trim_emitter vss  npn13G2  Nx=1
-xtrim_degen  trim_emitter vss          vss  rppd      w=0.5u l=10.2u b=1
+* xtrim_res grows with temperature and cancels the drift of the units' larger
+* Vbe, which holds a unit on vbf within a few percent from -40 C to 125 C.
+xtrim_res      vbf            ref_base       vss  rppd      w=0.5u  l=9.8u
+xtrim          ref_base       ref_base       trim_emitter   vss  npn13G2  Nx=1
+xtrim_degen    trim_emitter   vss            vss  rppd      w=0.5u  l=10.2u  b=1
 
 * The follower and the shift diode cancel their Vbe. The iref pin then sits
-* near vbn, which leaves the loop its headroom at 1.62 V and -40 C.
-xfollow      follow       iref         shift        vss  npn13G2  Nx=1
-xshift       vbn          vbn          shift        vss  npn13G2  Nx=1
-xshift_res   shift        vss          vss  rppd      w=2u   l=2.5u
-xpull        vb           vbn          vss  rppd      w=1u   l=7.9u
+* near vbf, which leaves the loop its headroom at 1.62 V and -40 C.
+xfollow        follow         iref           shift          vss  npn13G2  Nx=1
+xshift         vbf            vbf            shift          vss  npn13G2  Nx=1
+xshift_res     shift          vss            vss  rppd      w=2u   l=2.5u
+xpull          vb             vbf            vss  rppd      w=1u   l=7.9u
 
 * The diode keeps the follower's Vce under the model's 1.6 V at 1.98 V.
-xdrop        vdd          vdd          follow       vss  npn13G2  Nx=1
+xdrop          vdd            vdd            follow         vss  npn13G2  Nx=1
 
 * dominant pole and decoupling
-xcomp        iref         vss               cap_cmim  w=40u  l=40u
-xcap_vbn     vbn          vss               cap_cmim  w=36u  l=36u
+xcomp          iref           vss                 cap_cmim  w=40u  l=40u
+xcap_vbf       vbf            vss                 cap_cmim  w=36u  l=36u
+
+*------------------------------------------------------------------------------
+* Leg loop (vbn, rising above 27 C)
+*------------------------------------------------------------------------------
+* A Brokaw cell sets vbn. The amplifier holds xcell_a and xcell_b at equal
+* currents, so xcell_ptat drops VT ln 8 less the drop of the xcell_inject
+* current, and vbn sits at the Vbe of xcell_a plus the drop on xcell_common.
+* The cell and both amplifier stages run from their own rail, so vb keeps
+* its load.
+xrail_ptat     vdd            ptat_rail      vss  rppd      w=1u     l=2.45u
+xcap_ptat      ptat_rail      vss                 cap_cmim  w=20u  l=20u
+
+* cell, 3.5 uA a branch at 27 C and 28 uA at ss
+xcell_a        a_collector    vbn            cell_emitter   vss  npn13G2  Nx=4
+xcell_b1       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b2       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b3       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b4       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_ptat     b_emitter      cell_emitter   vss  rppd      w=2u     l=5.92u
+* xcell_common sets the rise units' scale: 12 mA a side in all at 27 C
+xcell_common   cell_emitter   vss            vss  rppd      w=2u     l=13.5u
+* xcell_inject feeds a current proportional to the Vbe of xcell_b into its
+* emitter, which leaves only a few mV of VT ln 8 across xcell_ptat at 27 C.
+* The cell current therefore rises steeply with temperature, and the rise
+* units add 1.2 mA a side at 27 C and 6.6 mA at 125 C, with rppd 10 % high
+* at wcs.
+xcell_inject   vbn            b_emitter      vss  rppd      w=1u     l=40u
+
+* loads
+xload_a        ptat_rail      load_a         vss  rppd      w=2u     l=32u
+xload_b        ptat_rail      load_b         vss  rppd      w=2u     l=32u
+* The cascodes hold the cell's Vce under 1 V. At ff the cell current is too
+* small to drop the model's 1.6 V limit on a resistor.
+xcascode_a     load_a         vb             a_collector    vss  npn13G2  Nx=1
+xcascode_b     load_b         vb             b_collector    vss  npn13G2  Nx=1
+
+* first stage, symmetric so that the supply leaves no offset
+xfirst_a       first_a        load_a         first_tail     vss  npn13G2  Nx=4
+xfirst_b       first_b        load_b         first_tail     vss  npn13G2  Nx=4
+xfirst_unit    first_tail     ref_base       first_degen    vss  npn13G2  Nx=1
+xfirst_degen   first_degen    vss            vss  rppd      w=0.5u   l=5.7u
+xfirst_load_a  ptat_rail      first_a        vss  rppd      w=1u     l=50u
+xfirst_load_b  ptat_rail      first_b        vss  rppd      w=1u     l=50u
+
+* second stage
+xsecond_a      amp            first_b        second_tail    vss  npn13G2  Nx=2
+xsecond_b      vdd            first_a        second_tail    vss  npn13G2  Nx=2
+* Both tails copy the reference device, so the loop needs iref and the rise
+* units stay off without it.
+xsecond_unit   second_tail    ref_base       second_degen   vss  npn13G2  Nx=1
+xsecond_degen  second_degen   vss            vss  rppd      w=0.5u   l=5.7u
+xsecond_load   vdd            amp            vss  rppd      w=0.5u   l=73u
+
+* shunt regulator on vbn
+* xpull_vbn covers the rise units' base current at ss (beta near 190) with
+* the shunt still on. xshunt_degen lifts amp, which gives xsecond_a 0.3 V
+* of Vce at 125 C.
+xshunt         vbn            amp            shunt_emitter  vss  npn13G2  Nx=1
+xshunt_degen   shunt_emitter  vss            vss  rppd      w=0.5u   l=2u
+xpull_vbn      vdd            vbn            vss  rppd      w=1u     l=9u
+
+* Miller compensation with its zero resistor
+xcomp_vbn      vbn            comp_mid            cap_cmim  w=30u  l=30u
+xcomp_zero     comp_mid       amp            vss  rppd      w=1u     l=10u
+xcap_vbn       vbn            vss                 cap_cmim  w=36u  l=36u
+
+* With the cell off, both stages see equal inputs and balance, which leaves
+* the shunt half on. xpull_vbn then lifts vbn until the cell conducts, so
+* the loop has no state at zero current.
 
 *------------------------------------------------------------------------------
 * Tail legs, one npn13G2 and one rppd per unit
 *------------------------------------------------------------------------------
+* Each side has six flat units on vbf, which hold the tail near 11 mA below
+* 27 C, and six rise units on vbn, which add the rise above it. The flat
+* units' 0.95 um rppd sets that floor.
+* Every unit is on at every code. Legs switched by bank bits 2 and 3 moved
+* the core's capacitance with its current, which cancelled half of the
+* bank's small-signal span and left the large-signal band unchanged.
 * ep side
-xleg_p1      ep           vbn          degen_p1     vss  npn13G2  Nx=1
-xdegen_p1    degen_p1     vss          vss  rppd      w=10u  l=0.8u
-xleg_p2      ep           vbn          degen_p2     vss  npn13G2  Nx=1
-xdegen_p2    degen_p2     vss          vss  rppd      w=10u  l=0.8u
-xleg_p3      ep           vbn          degen_p3     vss  npn13G2  Nx=1
-xdegen_p3    degen_p3     vss          vss  rppd      w=10u  l=0.8u
-xleg_p4      ep           vbn          degen_p4     vss  npn13G2  Nx=1
-xdegen_p4    degen_p4     vss          vss  rppd      w=10u  l=0.8u
-* Legs 5 and 6 follow bank bits 2 and 3, so the core's gm rises with the
-* bank's loss and the swing at the low codes stays smaller. Their 40 um
-* feet add about 8 ohm to the 28 ohm unit, so each gives a little less.
-xleg_p5      ep           vbn          degen_p5     vss  npn13G2  Nx=1
-xdegen_p5    degen_p5     foot_p5      vss  rppd      w=10u  l=0.8u
-xfoot_p5     foot_p5      gate2        vss  vss  sg13_lv_nmos  w=40u l=0.13u ng=8
-xleg_p6      ep           vbn          degen_p6     vss  npn13G2  Nx=1
-xdegen_p6    degen_p6     foot_p6      vss  rppd      w=10u  l=0.8u
-xfoot_p6     foot_p6      gate3        vss  vss  sg13_lv_nmos  w=40u l=0.13u ng=8
+xflat_p1       ep             vbf            fdegen_p1      vss  npn13G2  Nx=1
+xfdegen_p1     fdegen_p1      vss            vss  rppd      w=10u    l=0.95u
+xrise_p1       ep             vbn            rdegen_p1      vss  npn13G2  Nx=1
+xrdegen_p1     rdegen_p1      vss            vss  rppd      w=10u    l=0.8u
+xflat_p2       ep             vbf            fdegen_p2      vss  npn13G2  Nx=1
+xfdegen_p2     fdegen_p2      vss            vss  rppd      w=10u    l=0.95u
+xrise_p2       ep             vbn            rdegen_p2      vss  npn13G2  Nx=1
+xrdegen_p2     rdegen_p2      vss            vss  rppd      w=10u    l=0.8u
+xflat_p3       ep             vbf            fdegen_p3      vss  npn13G2  Nx=1
+xfdegen_p3     fdegen_p3      vss            vss  rppd      w=10u    l=0.95u
+xrise_p3       ep             vbn            rdegen_p3      vss  npn13G2  Nx=1
+xrdegen_p3     rdegen_p3      vss            vss  rppd      w=10u    l=0.8u
+xflat_p4       ep             vbf            fdegen_p4      vss  npn13G2  Nx=1
+xfdegen_p4     fdegen_p4      vss            vss  rppd      w=10u    l=0.95u
+xrise_p4       ep             vbn            rdegen_p4      vss  npn13G2  Nx=1
+xrdegen_p4     rdegen_p4      vss            vss  rppd      w=10u    l=0.8u
+xflat_p5       ep             vbf            fdegen_p5      vss  npn13G2  Nx=1
+xfdegen_p5     fdegen_p5      vss            vss  rppd      w=10u    l=0.95u
+xrise_p5       ep             vbn            rdegen_p5      vss  npn13G2  Nx=1
+xrdegen_p5     rdegen_p5      vss            vss  rppd      w=10u    l=0.8u
+xflat_p6       ep             vbf            fdegen_p6      vss  npn13G2  Nx=1
+xfdegen_p6     fdegen_p6      vss            vss  rppd      w=10u    l=0.95u
+xrise_p6       ep             vbn            rdegen_p6      vss  npn13G2  Nx=1
+xrdegen_p6     rdegen_p6      vss            vss  rppd      w=10u    l=0.8u
 
 * en side
-xleg_n1      en           vbn          degen_n1     vss  npn13G2  Nx=1
-xdegen_n1    degen_n1     vss          vss  rppd      w=10u  l=0.8u
-xleg_n2      en           vbn          degen_n2     vss  npn13G2  Nx=1
-xdegen_n2    degen_n2     vss          vss  rppd      w=10u  l=0.8u
-xleg_n3      en           vbn          degen_n3     vss  npn13G2  Nx=1
-xdegen_n3    degen_n3     vss          vss  rppd      w=10u  l=0.8u
-xleg_n4      en           vbn          degen_n4     vss  npn13G2  Nx=1
-xdegen_n4    degen_n4     vss          vss  rppd      w=10u  l=0.8u
-xleg_n5      en           vbn          degen_n5     vss  npn13G2  Nx=1
-xdegen_n5    degen_n5     foot_n5      vss  rppd      w=10u  l=0.8u
-xfoot_n5     foot_n5      gate2        vss  vss  sg13_lv_nmos  w=40u l=0.13u ng=8
-xleg_n6      en           vbn          degen_n6     vss  npn13G2  Nx=1
-xdegen_n6    degen_n6     foot_n6      vss  rppd      w=10u  l=0.8u
-xfoot_n6     foot_n6      gate3        vss  vss  sg13_lv_nmos  w=40u l=0.13u ng=8
+xflat_n1       en             vbf            fdegen_n1      vss  npn13G2  Nx=1
+xfdegen_n1     fdegen_n1      vss            vss  rppd      w=10u    l=0.95u
+xrise_n1       en             vbn            rdegen_n1      vss  npn13G2  Nx=1
+xrdegen_n1     rdegen_n1      vss            vss  rppd      w=10u    l=0.8u
+xflat_n2       en             vbf            fdegen_n2      vss  npn13G2  Nx=1
+xfdegen_n2     fdegen_n2      vss            vss  rppd      w=10u    l=0.95u
+xrise_n2       en             vbn            rdegen_n2      vss  npn13G2  Nx=1
+xrdegen_n2     rdegen_n2      vss            vss  rppd      w=10u    l=0.8u
+xflat_n3       en             vbf            fdegen_n3      vss  npn13G2  Nx=1
+xfdegen_n3     fdegen_n3      vss            vss  rppd      w=10u    l=0.95u
+xrise_n3       en             vbn            rdegen_n3      vss  npn13G2  Nx=1
+xrdegen_n3     rdegen_n3      vss            vss  rppd      w=10u    l=0.8u
+xflat_n4       en             vbf            fdegen_n4      vss  npn13G2  Nx=1
+xfdegen_n4     fdegen_n4      vss            vss  rppd      w=10u    l=0.95u
+xrise_n4       en             vbn            rdegen_n4      vss  npn13G2  Nx=1
+xrdegen_n4     rdegen_n4      vss            vss  rppd      w=10u    l=0.8u
+xflat_n5       en             vbf            fdegen_n5      vss  npn13G2  Nx=1
+xfdegen_n5     fdegen_n5      vss            vss  rppd      w=10u    l=0.95u
+xrise_n5       en             vbn            rdegen_n5      vss  npn13G2  Nx=1
+xrdegen_n5     rdegen_n5      vss            vss  rppd      w=10u    l=0.8u
+xflat_n6       en             vbf            fdegen_n6      vss  npn13G2  Nx=1
+xfdegen_n6     fdegen_n6      vss            vss  rppd      w=10u    l=0.95u
+xrise_n6       en             vbn            rdegen_n6      vss  npn13G2  Nx=1
+xrdegen_n6     rdegen_n6      vss            vss  rppd      w=10u    l=0.8u
 
 *------------------------------------------------------------------------------
 * Varactor bias
 *------------------------------------------------------------------------------
 * Shunt regulator at a Vbe less a shift that grows with temperature
-xvar         vvb          var_base     vss          vss  npn13G2  Nx=1
-xvar_ref     vbn          var_base     vss  rppd      w=0.5u l=15.3u
-xvar_ground  var_base     vss          vss  rppd      w=0.5u l=48.0u b=3
-xvar_shift   var_base     vvb          vss  rppd      w=0.5u l=16.0u b=1
-xvar_feed    vbn          vvb          vss  rppd      w=0.5u l=14.3u
-xcap_vvb     vvb          vss               cap_cmim  w=36u  l=36u
+xvar           vvb            var_base       vss            vss  npn13G2  Nx=1
+xvar_ref       vbf            var_base       vss  rppd      w=0.5u  l=15.3u
+xvar_ground    var_base       vss            vss  rppd      w=0.5u  l=48.0u  b=3
+xvar_shift     var_base       vvb            vss  rppd      w=0.5u  l=7.5u  b=1
+xvar_feed      vbf            vvb            vss  rppd      w=0.5u  l=14.3u
+xcap_vvb       vvb            vss                 cap_cmim  w=36u  l=36u
 
 *------------------------------------------------------------------------------
 * Plate bias
@@ -95,31 +187,22 @@ xcap_vvb     vvb          vss               cap_cmim  w=36u  l=36u
 * bank into vsw. vsw therefore carries the same current at any code, and a
 * plain resistor holds it.
 * feed, clamp and vsw return
-xplate_feed  vb           vdb          vss  rppd      w=2u   l=7.3u b=1
-xclamp       vdb          sense        vsw          vss  npn13G2  Nx=1
-xsw_res      vsw          vss          vss  rppd      w=4u   l=2.4u
+xplate_feed    vb             vdb            vss  rppd      w=2u   l=7.3u  b=1
+xclamp         vdb            sense          vsw            vss  npn13G2  Nx=1
+xsw_res        vsw            vss            vss  rppd      w=4u   l=2.4u
 
 * common-base sense of vdb
-xsense       sense        mult         vdb          vss  npn13G2  Nx=1
-xsense_load  vb           sense        vss  rppd      w=0.5u l=28.7u b=1
-xmiller      sense        vdb               cap_cmim  w=35u  l=35u
+xsense         sense          mult           vdb            vss  npn13G2  Nx=1
+xsense_load    vb             sense          vss  rppd      w=0.5u  l=28.7u  b=1
+xmiller        sense          vdb                 cap_cmim  w=35u  l=35u
 
 * Vbe multiplier for the sense base
-xmult        mult         mult_base    vss          vss  npn13G2  Nx=1
-xmult_top    mult         mult_base    vss  rppd      w=0.5u l=34.4u b=3
-xmult_bot    mult_base    vss          vss  rppd      w=0.5u l=50u   b=3
-xmult_feed   vdd          mult         vss  rppd      w=0.5u l=15.3u
+xmult          mult           mult_base      vss            vss  npn13G2  Nx=1
+xmult_top      mult           mult_base      vss  rppd      w=0.5u  l=34.4u  b=3
+xmult_bot      mult_base      vss            vss  rppd      w=0.5u  l=50u  b=3
+xmult_feed     vdd            mult           vss  rppd      w=0.5u  l=15.3u
 
-xcap_vdb     vdb          vss               cap_cmim  w=36u  l=36u
-xcap_vsw     vsw          vss               cap_cmim  w=36u  l=36u
-
-*------------------------------------------------------------------------------
-* Leg switch gates
-*------------------------------------------------------------------------------
-* Same 0.970 divider as the bank, so gate to bulk stays at 1.28 V at ff
-xgate_top2   b2           gate2        vss  rppd      w=0.5u l=3.4u
-xgate_bot2   gate2        vss          vss  rppd      w=0.5u l=120u
-xgate_top3   b3           gate3        vss  rppd      w=0.5u l=3.4u
-xgate_bot3   gate3        vss          vss  rppd      w=0.5u l=120u
+xcap_vdb       vdb            vss                 cap_cmim  w=36u  l=36u
+xcap_vsw       vsw            vss                 cap_cmim  w=36u  l=36u
 
 .ends tail

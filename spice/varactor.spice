@@ -6,12 +6,12 @@
 * collectors on vtune, bases coupled to the tank by one cap_cmim and held at
 * vvb through rppd. Reverse bias vtune - vvb runs from 0.3 V forward to
 * 1.1 V reverse at typical, so the slope of f against vtune is positive.
-* Six units a side give a tuning range a little above the bank step.
+* Eight units a side give about 1.3 GHz of continuous range at typical,
+* 1.8 V, with the drawn cell's own wiring (zact).
 
 .subckt varactor tp tn vtune vvb vss
 
-
-* positive side, six units
+* positive side, eight units
 * 178 fF coupling, 16 times the six junctions, keeps 94 % of their swing
 xcp1   tp gp1             cap_cmim w=10.9u l=10.9u
 * 10 kohm bias feed: 70 times the unit's 140 ohm at 77 GHz, and a 2 ns
@@ -64,8 +64,24 @@ xqp63  vtune gp6 gp6 vss   npn13G2 Nx=1
 xqp64  vtune gp6 gp6 vss   npn13G2 Nx=1
 xqp65  vtune gp6 gp6 vss   npn13G2 Nx=1
 xqp66  vtune gp6 gp6 vss   npn13G2 Nx=1
+xcp7   tp gp7             cap_cmim w=10.9u l=10.9u
+xrp7   gp7 vvb vss         rppd w=0.5u l=19u
+xqp71  vtune gp7 gp7 vss   npn13G2 Nx=1
+xqp72  vtune gp7 gp7 vss   npn13G2 Nx=1
+xqp73  vtune gp7 gp7 vss   npn13G2 Nx=1
+xqp74  vtune gp7 gp7 vss   npn13G2 Nx=1
+xqp75  vtune gp7 gp7 vss   npn13G2 Nx=1
+xqp76  vtune gp7 gp7 vss   npn13G2 Nx=1
+xcp8   tp gp8             cap_cmim w=10.9u l=10.9u
+xrp8   gp8 vvb vss         rppd w=0.5u l=19u
+xqp81  vtune gp8 gp8 vss   npn13G2 Nx=1
+xqp82  vtune gp8 gp8 vss   npn13G2 Nx=1
+xqp83  vtune gp8 gp8 vss   npn13G2 Nx=1
+xqp84  vtune gp8 gp8 vss   npn13G2 Nx=1
+xqp85  vtune gp8 gp8 vss   npn13G2 Nx=1
+xqp86  vtune gp8 gp8 vss   npn13G2 Nx=1
 
-* negative side, six units
+* negative side, eight units
 xcn1   tn gn1             cap_cmim w=10.9u l=10.9u
 xrn1   gn1 vvb vss         rppd w=0.5u l=19u
 xqn11  vtune gn1 gn1 vss   npn13G2 Nx=1
@@ -114,5 +130,21 @@ xqn63  vtune gn6 gn6 vss   npn13G2 Nx=1
 xqn64  vtune gn6 gn6 vss   npn13G2 Nx=1
 xqn65  vtune gn6 gn6 vss   npn13G2 Nx=1
 xqn66  vtune gn6 gn6 vss   npn13G2 Nx=1
+xcn7   tn gn7             cap_cmim w=10.9u l=10.9u
+xrn7   gn7 vvb vss         rppd w=0.5u l=19u
+xqn71  vtune gn7 gn7 vss   npn13G2 Nx=1
+xqn72  vtune gn7 gn7 vss   npn13G2 Nx=1
+xqn73  vtune gn7 gn7 vss   npn13G2 Nx=1
+xqn74  vtune gn7 gn7 vss   npn13G2 Nx=1
+xqn75  vtune gn7 gn7 vss   npn13G2 Nx=1
+xqn76  vtune gn7 gn7 vss   npn13G2 Nx=1
+xcn8   tn gn8             cap_cmim w=10.9u l=10.9u
+xrn8   gn8 vvb vss         rppd w=0.5u l=19u
+xqn81  vtune gn8 gn8 vss   npn13G2 Nx=1
+xqn82  vtune gn8 gn8 vss   npn13G2 Nx=1
+xqn83  vtune gn8 gn8 vss   npn13G2 Nx=1
+xqn84  vtune gn8 gn8 vss   npn13G2 Nx=1
+xqn85  vtune gn8 gn8 vss   npn13G2 Nx=1
+xqn86  vtune gn8 gn8 vss   npn13G2 Nx=1
 
 .ends varactor

@@ -8,10 +8,10 @@ import math
 import numpy as np
 import pytest
 
-from howlo.bench import (BenchError, even_mode_margin, push, read_codes, read_wrdata,
-                         tran, zact)
+from howlo.bench import (BenchError, even_mode_margin, push, read_codes, read_steps,
+                         read_wrdata, tailsweep, tran, zact)
 from howlo.measure import MeasureError
-from howlo.sims import devices, peak
+from howlo.sims import devices, peak, rectified_shift
 
 
 # -----------------------------------------------------------------------------
@@ -146,6 +146,46 @@ def test_zact_no_root_fails(tmp_path):
         zact(tmp_path)
 
 
+# -----------------------------------------------------------------------------
+# tailsweep
+# -----------------------------------------------------------------------------
+
+def tailsweep_folder(path, conductances, g_tank=5e-3):
+    """Steps in mA with the core conductance of each, the high end 10 % better."""
+    (path / "tailsweep_steps.txt").write_text(" ".join(str(step) for step in conductances))
+    f = np.linspace(70e9, 90e9, 201)
+    for step, g_core in conductances.items():
+        for end, scale in ((0, 1.0), (1, 1.1)):
+            y_core, y_tank = tank(f, 80e9, g_core * scale, g_tank)
+            write_admittance(path / f"tailsweep_{step}_{end}.txt", f, y_core, y_tank)
+
+
+@pytest.mark.parametrize("conductances", [{0: 6e-3, 4: 8e-3, 8: 7e-3},
+                                          {8: 7e-3, 4: 8e-3, 0: 6e-3}])
+def test_tailsweep_peak_in_both_orders(tmp_path, conductances):
+    tailsweep_folder(tmp_path, conductances)
+    figures = dict(tailsweep(tmp_path))
+    assert figures["margin_4ma"] == pytest.approx(1.6, rel=1e-3)
+    assert figures["margin_0ma"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["gcore_8ma_ms"] == pytest.approx(7.0, rel=1e-3)
+    assert figures["fss_0ma_ghz"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["peak_extra_ma"] == 4
+
+
+def test_tailsweep_missing_end(tmp_path):
+    tailsweep_folder(tmp_path, {0: 6e-3, 4: 8e-3})
+    (tmp_path / "tailsweep_4_1.txt").unlink()
+    with pytest.raises(BenchError):
+        tailsweep(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "0 two 4", "0 -2", "0 4 4"])
+def test_tailsweep_steps_garbled(tmp_path, text):
+    (tmp_path / "tailsweep_steps.txt").write_text(text)
+    with pytest.raises(BenchError):
+        read_steps(tmp_path / "tailsweep_steps.txt")
+
+
 def test_even_mode_at_root():
     f = np.linspace(10e9, 200e9, 191)
     y_core, y_tank = tank(f, 120e9, 3e-3, 5e-3)
@@ -213,6 +253,37 @@ def test_tran_growing_even_mode(tmp_path):
     assert dict(tran(tmp_path))["cm_decay"] > 1
 
 
+def test_even_mode_judged_before_the_odd_mode_grows(tmp_path):
+    (tmp_path / "tran_codes.txt").write_text("0")
+    oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    t = np.arange(0, 0.5e-9, 0.2e-12)
+    vd = 1e-5 * np.exp(t / 20e-12) * np.sin(2 * math.pi * 80e9 * t)
+    vd = np.clip(vd, -0.4, 0.4)
+    vc = 1e-3 * np.exp(-t / 10e-12) + 0.1 * vd**2
+    write(tmp_path / "tran_cm.txt", t, vc, vd)
+    assert dict(tran(tmp_path))["cm_decay"] < 0.1
+
+
+def test_even_mode_growing_before_the_odd_mode(tmp_path):
+    (tmp_path / "tran_codes.txt").write_text("0")
+    oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    t = np.arange(0, 0.5e-9, 0.2e-12)
+    vd = 1e-5 * np.exp(t / 30e-12) * np.sin(2 * math.pi * 80e9 * t)
+    vc = 1e-3 * np.exp(t / 50e-12) * np.sin(2 * math.pi * 150e9 * t)
+    write(tmp_path / "tran_cm.txt", t, vc, vd)
+    assert dict(tran(tmp_path))["cm_decay"] > 1
+
+
+def test_even_mode_odd_mode_too_soon(tmp_path):
+    (tmp_path / "tran_codes.txt").write_text("0")
+    oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    t = np.arange(0, 0.5e-9, 0.2e-12)
+    vd = 2e-3 * np.sin(2 * math.pi * 80e9 * t)
+    write(tmp_path / "tran_cm.txt", t, 1e-3 * np.exp(-t / 10e-12), vd)
+    with pytest.raises(BenchError):
+        tran(tmp_path)
+
+
 # -----------------------------------------------------------------------------
 # push
 # -----------------------------------------------------------------------------
@@ -275,3 +346,32 @@ def test_impedance_table_known_point(tmp_path):
     assert float(first[2]) == pytest.approx(z.imag, abs=0.01)
     assert z.real < 0
     assert lines[-1].endswith("= 2.000")
+
+
+# -----------------------------------------------------------------------------
+# Rectified shift
+# -----------------------------------------------------------------------------
+
+def biased_sine(shift, t, tstep=2e-9):
+    """0.5 V bias, a 77 GHz swing, and a mean that moves by shift before tstep."""
+    settle = np.clip(t / 0.5e-9, 0, 1)
+    return 0.5 + shift * settle + 0.3 * np.sin(2 * math.pi * 77e9 * t)
+
+
+@pytest.mark.parametrize("shifts", [(-0.012, -0.004), (-0.004, -0.012)])
+def test_rectified_shift_worst_in_both_orders(shifts):
+    t = np.arange(0, 2.5e-9, 0.2e-12)
+    data = {"time": t, "v(a)": biased_sine(shifts[0], t), "v(b)": biased_sine(shifts[1], t)}
+    assert rectified_shift(data, ["a", "b"], 2e-9) == pytest.approx(0.012, abs=0.4e-3)
+
+
+def test_rectified_shift_missing_node():
+    t = np.arange(0, 2.5e-9, 0.2e-12)
+    with pytest.raises(BenchError):
+        rectified_shift({"time": t, "v(a)": biased_sine(0.0, t)}, ["a", "b"], 2e-9)
+
+
+def test_rectified_shift_step_before_data():
+    t = np.arange(0, 2.5e-9, 0.2e-12)
+    with pytest.raises(BenchError):
+        rectified_shift({"time": t, "v(a)": biased_sine(0.0, t)}, ["a"], 0.0)

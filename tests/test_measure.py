@@ -214,6 +214,35 @@ def test_margin_at_root_raises_on_tank_without_loss():
         measure.margin_at_root(f, -1e-3 + 0j * f, y_tank)
 
 
+def test_margin_in_window_skips_a_far_root():
+    f = np.linspace(50e9, 120e9, 141)
+    w = 2 * np.pi * f
+    y_core = -2e-3 + 1j * w * 30e-15
+    y_tank = parallel_rlc(f, 1e-3, 80e-15, 34e-12)
+    y_tank = y_tank - 1j * np.where(f > 100e9, 1.0, 0.0)
+    f_ss, margin = measure.margin_in_window(f, y_core, y_tank)
+    assert f_ss == pytest.approx(1 / (2 * np.pi * np.sqrt(34e-12 * 110e-15)), rel=2e-3)
+    assert margin == pytest.approx(2.0, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.margin_at_root(f, y_core, y_tank)
+
+
+def test_resonance_window_spans_ten_percent():
+    f = np.linspace(50e9, 120e9, 141)
+    keep = measure.resonance_window(f, parallel_rlc(f, 1e-3, 100e-15, 34.4e-12))
+    f0 = 1 / (2 * np.pi * np.sqrt(34.4e-12 * 100e-15))
+    assert f[keep].min() >= 0.9 * f0 and f[keep].min() < 0.9 * f0 + 0.5e9
+    assert f[keep].max() <= 1.1 * f0 and f[keep].max() > 1.1 * f0 - 0.5e9
+
+
+def test_resonance_window_needs_a_rising_zero():
+    f = np.linspace(50e9, 120e9, 141)
+    with pytest.raises(MeasureError):
+        measure.resonance_window(f, parallel_rlc(f, 1e-3, 100e-15, 10e-12))
+    with pytest.raises(MeasureError):
+        measure.resonance_window(f, -parallel_rlc(f, 1e-3, 100e-15, 34.4e-12))
+
+
 # -----------------------------------------------------------------------------
 # Band
 # -----------------------------------------------------------------------------

@@ -43,12 +43,12 @@ def test_frequency_falls_with_code(typical, temp):
 
 
 def test_shipped_set_matches_schematic(typical):
-    # f_ss of the schematic at typical and 1.8 V (zact bench), the figures
-    # that the shipped set was fitted to
-    assert typical.frequency(0, 0.2) == pytest.approx(80.93e9, abs=0.3e9)
-    assert typical.frequency(0, 1.6) == pytest.approx(82.52e9, abs=0.3e9)
-    assert typical.frequency(15, 0.2) == pytest.approx(77.26e9, abs=0.3e9)
-    assert typical.frequency(15, 1.6) == pytest.approx(78.66e9, abs=0.3e9)
+    # f_ss at typical and 1.8 V with core, varactor and bank extracted (zact
+    # bench), among the figures that the shipped set was fitted to
+    assert typical.frequency(0, 0.2) == pytest.approx(79.44e9, abs=0.3e9)
+    assert typical.frequency(0, 1.6) == pytest.approx(80.76e9, abs=0.3e9)
+    assert typical.frequency(15, 0.2) == pytest.approx(77.58e9, abs=0.3e9)
+    assert typical.frequency(15, 1.6) == pytest.approx(78.82e9, abs=0.3e9)
 
 
 def test_capacitance_is_sum_of_terms(case):

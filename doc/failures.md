@@ -129,3 +129,78 @@ legs on and the core's capacitance changes with its current. The bands still
 overlap, so no frequency is lost, but the first-cut model does not hold the
 step. The fit of the model bench will need a term for it, or the legs must
 follow the bits with a compensating bank weight.
+
+## 16 Coverage, attempt 2: core, bank and varactor grown together
+
+The first cut was attempt 1 (entries 2 and 12). Attempt 2 grew the tank
+along the lines of the budget in the datasheet (section 5.1). The core went to
+19 devices a side with C1 = 128 fF and C2 = 256 fF (1.6 times the first cut),
+the bank units to twice their area with switches twice as wide, the varactor
+to eight units a side, and the coil to 12.0 pH. The tail was still the first
+cut's, nearly flat over temperature. Coverage (schematic, `signoff sim
+signoff/howlo.toml coverage` at each corner with temp = -40 and 125, on
+2026-12-22) is listed below in GHz.
+
+| corner | -40 C | 125 C |
+|--------|-------|-------|
+| tt     | 0.50  | 0.56  |
+| ss     | 0.13  | -1.23 |
+| ff     | -0.68 | 0.60  |
+
+The worst fell from -1.77 GHz to -1.23 GHz. The small-signal ratio of code 0
+to code 15 rose from 1.045 to 1.063 (zact, tt, 1.62 V), against the 1.11 that
+the corners' spread needs. With the first cut's tail the margin at code 15,
+ss, 125 C was 1.06, and 1.31 with 6 mA more a side drawn from the emitters
+(tailsweep, design/budget.toml), which the tail must therefore supply. At ff
+the larger tank took the swing down to 0.41 V per side (tran), and vce read
+1.596 V (stress). The cause of the miss is the fixed capacitance that the
+core and varactor add for the margin and the range, which holds the ratio
+near 1.06 at this power. Attempt 3 takes the tail that rises with
+temperature, a bank sized for Con/Coff of 1.75 and the coil re-centred.
+
+## 17 Drawn varactor and bank that halve the tuning
+
+The first extracted runs of the drawn cells (schematic tail, `signoff sim`,
+tt) moved the band down by about 10 % and shrank it. The varactor's
+extracted capacitance per side rose from 96 fF to 180 fF (varcv, tt), because
+each unit's base net carries about 10 fF of wiring, device metal and plate
+capacitance beside its 12 fF of junctions, and its tuning fell from 13.8 % to
+6.3 %. The bank's off-state capacitance rose from 74 fF to 105 fF and bit 0's
+Con/Coff fell from 1.78 to 1.46 (bankq, tt), mostly from the switch's own
+source and drain strips and the plate bus. The core added 17 fF (coreg, tt).
+The small-signal ratio of code 0 to code 15 fell from 1.063 to 1.032 (zact,
+tt, 1.62 V). The layouts were kept, because they are compact already and the
+parasitics are physical, and the coil was re-centred. The cells' own rows
+(varactor_tuning at least 4 %, bank_q_drawn at least 5) hold the extracted
+figures.
+
+## 18 Operating point lost with KLU
+
+With KLU as the linear solver the operating point at ss, code 10, 1.62 V
+failed through gmin and source stepping (zact), while Sparse 1.3 found it.
+KLU had cut the zact run from 54 s to 36 s. The option was dropped. itl1 is
+left at its default, because plain Newton never converges here before gmin
+stepping and 1000 iterations of it doubled the time of every operating point
+(9 operating points at ss: 15.8 s with itl1 = 1000, 8.3 s with the default).
+
+## 19 Coverage, attempt 3: tail that rises with temperature, drawn tank
+
+Attempt 3 took the tail that rises above 27 C (about 12 mA a side at tt and
+16 mA at ss, tailop), the bank sized for Con/Coff of 1.75 at 1.5 times the
+first cut's capacitance, core, varactor and bank drawn and extracted, and the
+coil re-centred to 9.05 pH. Coverage (extracted, `signoff sim
+signoff/howlo.toml coverage` at each corner with temp = -40 and 125, on
+2026-12-22) is listed below in GHz.
+
+| corner | -40 C | 125 C |
+|--------|-------|-------|
+| tt     | 0.37  | 0.47  |
+| ss     | -0.50 | -1.66 |
+| ff     | -1.82 | -0.65 |
+
+The worst is -1.82 GHz at ff, -40 C, no better than the first cut. The band
+set spans 3.1 to 3.3 GHz with each code's range included, against the 7.8 GHz
+that the corners' spread plus 0.5 GHz on each side needs. The cause is the
+extracted capacitance of entry 17, which is fixed and holds about a quarter
+of the tank, together with the margin, which left no room for a larger bank
+(entry 20). Three attempts are now recorded, and coverage stays pending.
