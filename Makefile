@@ -19,7 +19,7 @@ J        = $(if $(JOBS),-j $(JOBS))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --at sel_code=$(CODE) \
      $(if $(VTUNE),--at vtune=$(VTUNE))
 
-.PHONY: gds zact tran mc plots test signoff budget crossings
+.PHONY: gds zact tran mc mc-record plots test signoff budget crossings
 
 # leaf cell layouts, one GDS a cell
 PYTHON_EXE   ?= python3
@@ -44,10 +44,19 @@ MC_CORNER ?= ss
 mc:
 	mkdir -p runs
 	signoff sim $(CONFIG) zact --corner $(MC_CORNER) --at vdd=1.62 --samples $(N) $(J) \
-	    --out build/mc | tee runs/mc_$(N).txt
-	grep -e '^row' -e '^negres' build/mc/spec/values.csv > runs/mc_$(N).csv
-	awk -F, '$$1 == "negres" && $$3 < 1.2' runs/mc_$(N).csv > runs/mc_$(N)_below.csv
-	echo "samples below 1.2: $$(wc -l < runs/mc_$(N)_below.csv)" | tee -a runs/mc_$(N).txt
+	    --out build/mc | tee runs/mc_$(N).txt || true
+	$(MAKE) mc-record N=$(N) MC_CORNER=$(MC_CORNER)
+
+# A sample whose run failed has no margin and is listed as failed, not dropped.
+mc-record:
+	echo "sample,margin" > runs/mc_$(N).csv
+	for k in $$(seq 1 $(N)); do \
+	    log=build/mc/spec/zact/$(MC_CORNER)_vdd_1.62_sample_$$k/post.log; \
+	    margin=$$(sed -n 's/^margin = //p' $$log 2>/dev/null); \
+	    echo "$$k,$${margin:-failed}"; \
+	done >> runs/mc_$(N).csv
+	awk -F, 'NR > 1 && ($$2 == "failed" || $$2 < 1.2)' runs/mc_$(N).csv > runs/mc_$(N)_below.csv
+	echo "samples below 1.2 or failed: $$(wc -l < runs/mc_$(N)_below.csv)" | tee -a runs/mc_$(N).txt
 
 # budget benches and the crossings, outside CI
 budget:

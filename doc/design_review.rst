@@ -38,10 +38,11 @@ Where a finding is not yet covered, the table says so and the item stands in
      - With the core at 20 % of the tank the margin at code 15, ss, 1.62 V,
        125 C came to 0.6 to 1.1.
      - high
-     - Core sized at code 15 and the slow corner. Twelve devices a side,
-       C1 = 80 fF and C2 = 160 fF, and tail legs switched by bits 2 and 3,
-       so the tails run 7.5 mA at the low codes and about 11 mA at the high
-       ones.
+     - Core sized at code 15 and the slow corner. 19 devices a side,
+       C1 = 128 fF and C2 = 256 fF, and a tail that rises with temperature
+       (12.3 mA a side at tt, 16.5 mA at ss). The tail legs that followed
+       bits 2 and 3 were removed, because they cancelled half of the bank's
+       span.
      - ``zact`` (row negres, 30 samples at every corner at 1.62 V).
    * - R3
      - A single sg13_lv switch to ground cannot reach an on-state Q of 8.
@@ -81,8 +82,8 @@ Where a finding is not yet covered, the table says so and the item stands in
      - medium
      - Band edges at codes 0 and 15 are corrected by transient, and the band
        selection reads transients.
-     - ``coverage`` and ``bandsel`` benches. The swing is still 0.5 to 0.65 V
-       per side at typical, which is open (see failures).
+     - ``coverage`` and ``bandsel`` benches. The swing is 0.30 to 0.37 V per
+       side at typical with the larger tank (tran).
    * - R9
      - A trim that ignores temperature mispredicts the band edges by up to
        1.5 GHz at 125 C.
@@ -96,8 +97,8 @@ Where a finding is not yet covered, the table says so and the item stands in
      - medium
      - Trapezoidal steps of 0.2 ps, at most three transients a bench job,
        vtune stepped inside one transient, a 10 % zact window.
-     - Measured run times in the README. The extracted transient is not
-       timed yet, because nothing is drawn.
+     - Measured run times in the datasheet, with core, varactor and bank
+       extracted.
    * - R11
      - A 1 mV ``.ic`` across the coil is held by 0.44 mA of coil current and
        kicks the tank by about 8 mV.
@@ -138,9 +139,12 @@ with what was done about each.
        on the schematic, so a layout with 14 % wire capacitance in place of
        8 % could lose coverage while the row passes.
      - high
-     - Nothing is drawn yet. The layout rows of each drawn block and the
-       extracted re-simulation stand in ``signoff/pending``.
-     - Not covered yet (pending).
+     - Core, varactor and bank are drawn by ``layout/draw.py``, and every
+       bench of the macro simulates their extracted netlists. The drawn
+       cells added fixed capacitance of about a quarter of the tank.
+     - ``signoff/howlo.toml`` (``[[cell]]`` layouts) and the cells' own
+       analog configurations. The loss of span is recorded in the design
+       failures.
    * - S2
      - The tuning budget omits the 5 to 10 % large-signal drop, so no code
        reaches 77 GHz at wcs and 125 C.
@@ -198,7 +202,9 @@ The cases found and their coverage are listed in the table below.
      - Meeting the varactor Vce by a higher vvb forward-biases the junction
        at vtune = 0.2 V and shifts the bases by the rectified current.
      - medium
-     - The swing at ff fell with the larger tank, and vvb is unchanged.
+     - The swing at ff fell with the larger tank. vvb was raised by 0.12 V
+       for tuning range, which costs a shift of 50 mV on vvb and 90 mV on
+       the varactor bases at ff, -40 C, vtune = 0.2 V.
      - ``stress`` bench, ``vvb_shift_mv`` and ``var_base_shift_mv`` read
        before the vtune step at vtune = 0.2 V.
    * - T5

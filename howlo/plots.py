@@ -32,7 +32,7 @@ def tuning(plt, source):
     axes.axhline(77, color="k", linewidth=0.8)
     axes.set_xlabel("code")
     axes.set_ylabel("f_ss (GHz)")
-    axes.set_title("Small-signal band per code, schematic, tt, 1.62 V", fontsize=9)
+    axes.set_title("Small-signal band per code, cells extracted, tt, 1.62 V", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     return figure
@@ -47,7 +47,8 @@ def impedance(plt, source, code=15):
     axes.plot(f / 1e9, z_core.imag, label="Im Z_core")
     axes.set_xlabel("f (GHz)")
     axes.set_ylabel("ohm (differential)")
-    axes.set_title(f"Core impedance, code {code}, vtune 0.2 V, schematic, tt, 1.62 V", fontsize=9)
+    axes.set_title(f"Core impedance, code {code}, vtune 0.2 V, cells extracted, tt, 1.62 V",
+                   fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     return figure
@@ -60,7 +61,7 @@ def startup(plt, source, code=0):
     axes.plot(t * 1e9, vd, linewidth=0.4)
     axes.set_xlabel("t (ns)")
     axes.set_ylabel("v(tp) - v(tn) (V)")
-    axes.set_title(f"Start-up at code {code}, schematic, tt", fontsize=9)
+    axes.set_title(f"Start-up at code {code}, cells extracted, tt", fontsize=9)
     figure.tight_layout()
     return figure
 

@@ -204,3 +204,46 @@ that the corners' spread plus 0.5 GHz on each side needs. The cause is the
 extracted capacitance of entry 17, which is fixed and holds about a quarter
 of the tank, together with the margin, which left no room for a larger bank
 (entry 20). Three attempts are now recorded, and coverage stays pending.
+
+## 20 Margin in mismatch that took the bank back to its first size
+
+With the bank at 1.5 times the first cut, the margin at code 15, ss, 1.62 V
+was 1.24 nominal and 1.11 in the worst of 30 samples (zact, extracted). Most
+of the spread is the tail current, 12.0 to 19.1 mA a side over 30 samples of
+tailop at ss, because the Brokaw cell of the rising line works with a few
+millivolts across its resistor at 27 C and its offset moves the rising legs'
+current. Four times the device and resistor area in the cell brought the
+spread down to about 8 % (one sigma), and the bank went back to the first
+cut's units (1.7 um), which gave 1.27 in the worst of 30 samples. The bank
+then spanned only 1.2 % in small signal, because bits 2 and 3 also switched
+tail legs, whose current lowers the core's capacitance by about as much as
+four bank units add. The legs now stay on at every code. That doubled the
+small-signal span, left the large-signal band as it was, raised the power at
+tt from 58.9 to 59.5 mW before the rising line was trimmed back to 58.8 mW,
+and made the model fit the band to 0.009 GHz, so that band selection at tt
+went from 0.26 to 0.54 GHz (bandsel). vvb was raised by 0.12 V at typical
+(0.64 V) for a longer tuning range, which bandsel needed at tt. This is the
+design of the sign-off run. Its cost is a rectified shift at ff, -40 C,
+vtune = 0.2 V of 50 mV on vvb and 90 mV on the varactor bases (stress), and
+a tail leg's Vce at ff that reaches 1.599 V at code 0.
+
+## 21 Even-mode start that read as growth at ff
+
+With the cells drawn, the even-mode transient at ff read a decay ratio of
+2.0 (tran). The start raised only en by 1 mV, which is half an odd-mode start
+as well, and the drawn cells are not exactly symmetric, so the odd mode grew
+within the 0.5 ns run and its harmonics showed in the common mode. The start
+now raises both emitters by 1 mV, and the even mode is judged only until the
+odd mode has grown to the size of the start. The ratio at ff is 0.06.
+
+## 22 Operating point lost in one of 200 samples
+
+The 200-sample Monte Carlo at ss, 1.62 V (`make mc N=200`, cells extracted)
+lost the operating point of sample 96 at code 3, vtune = VDD - 0.2 V: gmin
+stepping, source stepping and the transient fallback all failed. The other
+199 samples gave 1.205 to 1.491. The recording target first took its list
+from the run's values file, which holds no row when a sample fails, so it
+now reads every sample's own output and lists a failed sample as failed. The
+cause in the circuit is not found yet; the sample stands open in the pending
+list. The bias loops of the tail (two regulators and a Brokaw cell with a
+two-stage amplifier) are the first suspect.
