@@ -6,8 +6,9 @@ zact: core and tank admittance at the small-signal resonance
 * One sweep a code, because every .ac solves its own operating point and
 * that is most of the run time. The post script takes the window of 10 % on
 * each side of the first rising zero of Im(Y_core + Y_tank), finds the single
-* root there and fails on none or more than one. The even-mode run sweeps from 1 GHz to 300 GHz, because
-* the centre-tap resistance can leave that mode with no resonance at all.
+* root there and fails on none or more than one. The even-mode run sweeps
+* from 1 GHz to 300 GHz, because the centre-tap resistance can leave that
+* mode with no resonance at all.
 
 .include benches/split.inc
 
