@@ -19,7 +19,7 @@ J        = $(if $(JOBS),-j $(JOBS))
 AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --at sel_code=$(CODE) \
      $(if $(VTUNE),--at vtune=$(VTUNE))
 
-.PHONY: gds zact tran mc mc-record plots test signoff budget crossings
+.PHONY: gds zact tran mc mc-record params modeltran plots test signoff budget crossings
 
 # leaf cell layouts, one GDS a cell
 PYTHON_EXE   ?= python3
@@ -57,6 +57,17 @@ mc-record:
 	done >> runs/mc_$(N).csv
 	awk -F, 'NR > 1 && ($$2 == "failed" || $$2 < 1.2)' runs/mc_$(N).csv > runs/mc_$(N)_below.csv
 	echo "samples below 1.2 or failed: $$(wc -l < runs/mc_$(N)_below.csv)" | tee -a runs/mc_$(N).txt
+
+# shipped model parameters: the model bench's fit at typical, cells extracted
+params:
+	signoff sim $(CONFIG) model --corner tt --out build/params
+	cp build/params/spec/model/tt/params.json howlo/params_typ.json
+
+# the fitted model against transients at every code and corner
+modeltran:
+	mkdir -p runs
+	signoff sim design/budget.toml modeltran -j 4 --corner tt,ss,ff,ss_cold --out build/modeltran \
+	    | tee runs/model_tran.txt
 
 # budget benches and the crossings, outside CI
 budget:

@@ -89,8 +89,10 @@ Where a finding is not yet covered, the table says so and the item stands in
        1.5 GHz at 125 C.
      - medium
      - ``howlo.trim`` takes ``--temp`` and ``--vdd``.
-     - ``tests/test_trim.py`` (temperature and supply change the answer) and
-       ``bandsel``, which passes the corner's temperature and supply.
+     - ``tests/test_trim.py`` (known answers at -40, 27 and 125 C on the
+       model, whose temperature laws the model bench fits from block runs
+       at those three temperatures) and ``bandsel``, which passes the
+       corner's temperature and supply.
    * - R10
      - About 60 transients at the planned step and length exceed 30 minutes
        on 8 cores.

@@ -17,14 +17,35 @@ VDD_NOM   = 1.8
 FC        = 0.8
 X_CLAMP   = -0.9
 BOLTZMANN = 1.380649e-23
+ITERATIONS = 50
 
+# Parameter          unit    meaning
+#   L                H       coil, odd mode, each side
+#   c_wire           F       wire loads on each tank node
+#   c_buf, tc_buf    F, 1/K  buffer input
+#   c_bc, tc_bc      F, 1/K  core HBTs' base-collector capacitance
+#   c_s, tc_s        F, 1/K  core C1 + Cbe in series with C2 + emitter load
+#   f_g, tc_fg       Hz, 1/K core gm over the series path's sum, as a frequency
+#   kv               1/V     supply slope of c_buf + c_bc
+#   n                -       varactor units each side
+#   ccpl, tc_ccpl    F, 1/K  coupling capacitor of one unit
+#   cj0, tc_cj0      F, 1/K  junctions of one unit at zero bias
+#   c_jfix           F       bias-independent part on the junction side
+#   mc               -       grading coefficient
+#   pc0, dpc_dT      V, V/K  built-in potential
+#   vvb0             V       varactor base bias at 27 C and 1.8 V
+#   dvvb_dT, dvvb_dV V/K, -  its slopes
+#   c_off, tc_off    F, 1/K  bank with every bit off
+#   dc0 to dc3       F       step of each bit from off to on
+#   tc_step          1/K     temperature slope of the steps
 NAMES = (
-    "L", "c_fixed0", "tc_fixed", "kv",
-    "n", "Cj0", "Cfix_junction", "mc", "pc0", "dpc_dT", "Ccpl", "vvb0", "dvvb_dT",
-    "dC_lsb", "c_bank_off", "tc_bank",
+    "L", "c_wire", "c_buf", "tc_buf", "c_bc", "tc_bc", "c_s", "tc_s", "f_g", "tc_fg", "kv",
+    "n", "ccpl", "tc_ccpl", "cj0", "tc_cj0", "c_jfix", "mc", "pc0", "dpc_dT",
+    "vvb0", "dvvb_dT", "dvvb_dV",
+    "c_off", "tc_off", "dc0", "dc1", "dc2", "dc3", "tc_step",
 )
-POSITIVE    = ("L", "c_fixed0", "n", "Cj0", "Ccpl", "pc0", "dC_lsb")
-NONNEGATIVE = ("Cfix_junction", "mc", "c_bank_off")
+POSITIVE    = ("L", "c_s", "n", "ccpl", "cj0", "pc0", "c_off", "dc0", "dc1", "dc2", "dc3")
+NONNEGATIVE = ("c_wire", "c_buf", "c_bc", "f_g", "c_jfix", "mc")
 
 
 class ModelError(ValueError):
@@ -90,10 +111,12 @@ def load_params(path=None):
 # -----------------------------------------------------------------------------
 
 class Model:
-    """f = 1 / (2 pi sqrt(L C)) per side of the differential tank.
+    """f = 1 / (2 pi sqrt(L C)) on each side of the differential tank.
 
-    C = C_fixed(T, vdd) + C_bank_off(T) + C_var(vtune, T) + sum of dC_i(T)
-    over the set bits of the code.
+    C = C_fixed(f, T, vdd) + C_var(vtune, T, vdd) + C_bank(code, T)
+
+    The core's share of C_fixed falls with frequency, so f is found by
+    iteration from 77 GHz.
     """
 
     def __init__(self, params, c_offset=0.0):
@@ -113,13 +136,32 @@ class Model:
         params["L"] *= l_factor
         return Model(params, self.c_offset + _real(c_offset, "c_offset"))
 
-    # Capacitance terms
+    # Fixed part
 
-    def fixed_capacitance(self, temp=T_NOMINAL, vdd=VDD_NOM):
+    def core_capacitance(self, f, temp=T_NOMINAL):
+        """The core's series path, whose share falls as gm / (2 pi f C) grows."""
+        dt = _real(temp, "temp") - T_NOMINAL
+        p = self.params
+        c_s = p["c_s"] * (1 + p["tc_s"] * dt)
+        f_g = p["f_g"] * (1 + p["tc_fg"] * dt)
+        f = _real(f, "f")
+        if f <= 0:
+            raise ModelError(f"f must be positive, got {f}")
+        return c_s / (1 + (f_g / f) ** 2)
+
+    def fixed_capacitance(self, f, temp=T_NOMINAL, vdd=VDD_NOM):
         p = self.params
         dt = _real(temp, "temp") - T_NOMINAL
         dv = _real(vdd, "vdd") - VDD_NOM
-        return p["c_fixed0"] * (1 + p["tc_fixed"] * dt) * (1 + p["kv"] * dv) + self.c_offset
+        static = (p["c_buf"] * (1 + p["tc_buf"] * dt) + p["c_bc"] * (1 + p["tc_bc"] * dt)) * (1 + p["kv"] * dv)
+        return p["c_wire"] + static + self.core_capacitance(f, temp) + self.c_offset
+
+    # Varactor
+
+    def base_bias(self, temp=T_NOMINAL, vdd=VDD_NOM):
+        p = self.params
+        return (p["vvb0"] + p["dvvb_dT"] * (_real(temp, "temp") - T_NOMINAL)
+                + p["dvvb_dV"] * (_real(vdd, "vdd") - VDD_NOM))
 
     def junction_capacitance(self, v_reverse, temp=T_NOMINAL):
         p = self.params
@@ -127,42 +169,54 @@ class Model:
         pc = p["pc0"] + p["dpc_dT"] * dt
         if pc <= 0:
             raise ModelError(f"built-in voltage {pc:.3g} V at {temp} C is not positive")
+        cj0 = p["cj0"] * (1 + p["tc_cj0"] * dt)
 
         # Forward bias past fc pc follows the tangent, as in SPICE, and stops at 0.9 pc
         x = max(_real(v_reverse, "v_reverse") / pc, X_CLAMP)
         if x >= -FC:
-            cj = p["Cj0"] / (1 + x) ** p["mc"]
+            cj = cj0 / (1 + x) ** p["mc"]
         else:
-            cj = p["Cj0"] / (1 - FC) ** p["mc"] * (1 + p["mc"] * (-x - FC) / (1 - FC))
-        return cj + p["Cfix_junction"]
+            cj = cj0 / (1 - FC) ** p["mc"] * (1 + p["mc"] * (-x - FC) / (1 - FC))
+        return cj + p["c_jfix"]
 
-    def varactor_capacitance(self, vtune, temp=T_NOMINAL):
+    def varactor_capacitance(self, vtune, temp=T_NOMINAL, vdd=VDD_NOM):
         p = self.params
-        dt = _real(temp, "temp") - T_NOMINAL
-        vvb = p["vvb0"] + p["dvvb_dT"] * dt
-        cj = self.junction_capacitance(_real(vtune, "vtune") - vvb, temp)
-        return p["n"] * (cj * p["Ccpl"] / (cj + p["Ccpl"]))
+        ccpl = p["ccpl"] * (1 + p["tc_ccpl"] * (_real(temp, "temp") - T_NOMINAL))
+        cj = self.junction_capacitance(_real(vtune, "vtune") - self.base_bias(temp, vdd), temp)
+        return p["n"] * cj * ccpl / (cj + ccpl)
+
+    # Bank
 
     def bank_capacitance(self, code, temp=T_NOMINAL):
         p = self.params
         code = _code(code)
-        scale = 1 + p["tc_bank"] * (_real(temp, "temp") - T_NOMINAL)
-        steps = sum(2**i * p["dC_lsb"] for i in range(BITS) if code >> i & 1)
-        return (p["c_bank_off"] + steps) * scale
+        dt = _real(temp, "temp") - T_NOMINAL
+        steps = sum(p[f"dc{i}"] for i in range(BITS) if code >> i & 1)
+        return p["c_off"] * (1 + p["tc_off"] * dt) + steps * (1 + p["tc_step"] * dt)
 
     # Tank
 
-    def capacitance(self, code, vtune, temp=T_NOMINAL, vdd=VDD_NOM):
-        c = (self.fixed_capacitance(temp, vdd)
+    def capacitance(self, code, vtune, temp=T_NOMINAL, vdd=VDD_NOM, f=None):
+        """Tank capacitance at f, or at the tank's own frequency when f is None."""
+        if f is None:
+            f = self.frequency(code, vtune, temp, vdd)
+        c = (self.fixed_capacitance(f, temp, vdd)
              + self.bank_capacitance(code, temp)
-             + self.varactor_capacitance(vtune, temp))
+             + self.varactor_capacitance(vtune, temp, vdd))
         if c <= 0:
             raise ModelError(f"tank capacitance {c:.3g} F is not positive")
         return c
 
     def frequency(self, code, vtune, temp=T_NOMINAL, vdd=VDD_NOM):
-        c = self.capacitance(code, vtune, temp, vdd)
-        return 1 / (2 * math.pi * math.sqrt(self.params["L"] * c))
+        inductance = self.params["L"]
+        f = 77e9
+        for _ in range(ITERATIONS):
+            c = self.capacitance(code, vtune, temp, vdd, f)
+            f_next = 1 / (2 * math.pi * math.sqrt(inductance * c))
+            if abs(f_next - f) < 1.0:
+                return f_next
+            f = f_next
+        raise ModelError(f"frequency did not settle at code {code}, vtune {vtune} V")
 
 
 def _code(code):

@@ -6,7 +6,7 @@
 import os
 import sys
 
-from howlo.bench import BenchError, read_admittance, read_codes, read_wrdata, zact_runs
+from howlo.bench import BenchError, read_wrdata
 
 RUN = "build/signoff/howlo/spec"
 OUT = "doc/plots"
@@ -19,49 +19,72 @@ def folder(bench, corner):
     return path
 
 
-def tuning(plt, source):
-    """f_ss at both tuning ends against code."""
-    codes = read_codes(os.path.join(source, "zact_codes.txt"))
-    edges = {end: [] for end in (0, 1)}
-    for _, end, _, _, _, f_ss, _ in zact_runs(source):
-        edges[end].append(f_ss / 1e9)
+CORNERS = ("tt", "ss", "ff", "ss_cold")
+
+
+def table(path):
+    """Header names and float columns of a bench's text table."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing; run signoff first")
+    lines = open(path).read().split("\n")
+    names = lines[0].split()
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError:
+        raise BenchError(f"{path} holds a value that is not a number") from None
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path} is empty or ragged")
+    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+
+
+def tuning(plt):
+    """The scaled model over the tuning range at every corner, with the macro's resonances."""
+    figure, grid = plt.subplots(2, 2, figsize=(7, 5), sharex=False)
+    for axes, corner in zip(grid.flat, CORNERS):
+        source = folder("model", corner)
+        curve = table(os.path.join(source, "model_curve.txt"))
+        ends = table(os.path.join(source, "model_ends.txt"))
+        codes = table(os.path.join(source, "model_codes.txt"))
+        for name in list(curve)[1:]:
+            axes.plot(curve["vtune"], curve[name], linewidth=1, label=f"model, code {name[3:-4]}")
+        vmid = 0.5 * (curve["vtune"][0] + curve["vtune"][-1])
+        axes.plot(ends["vtune"], ends["f_macro_ghz"], "ko", markersize=3, label="macro")
+        axes.plot([vmid] * len(codes["code"]), codes["f_macro_ghz"], "k.", markersize=3)
+        axes.axhline(77, color="k", linewidth=0.6)
+        axes.set_title(corner, fontsize=9)
+        axes.set_xlabel("vtune (V)", fontsize=8)
+        axes.set_ylabel("f (GHz)", fontsize=8)
+        axes.tick_params(labelsize=7)
+    grid.flat[0].legend(fontsize=6)
+    figure.suptitle("Small-signal tuning, scaled model and macro, cells extracted (model bench)",
+                    fontsize=9)
+    figure.tight_layout()
+    return figure
+
+
+def model_error(plt):
+    """Scaled model minus macro resonance at vtune = VDD/2, every code and corner."""
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.fill_between(codes, edges[0], edges[1], alpha=0.3, label="vtune 0.2 V to VDD - 0.2 V")
-    axes.plot(codes, edges[0], "o-", markersize=3)
-    axes.plot(codes, edges[1], "o-", markersize=3)
-    axes.axhline(77, color="k", linewidth=0.8)
+    for corner in CORNERS:
+        codes = table(os.path.join(folder("model", corner), "model_codes.txt"))
+        error = [1e3 * (model - macro) for model, macro in zip(codes["f_model_ghz"], codes["f_macro_ghz"])]
+        axes.plot(codes["code"], error, "o-", markersize=3, label=corner)
     axes.set_xlabel("code")
-    axes.set_ylabel("f_ss (GHz)")
-    axes.set_title("Small-signal band per code, cells extracted, tt, 1.62 V", fontsize=9)
+    axes.set_ylabel("model - macro (MHz)")
+    axes.set_title("Model error per code, vtune = VDD/2, cells extracted (model bench)", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     return figure
 
 
-def impedance(plt, source, code=15):
-    """Re and Im of Z_core against f at one code, low tuning end."""
-    f, y_core, _ = read_admittance(os.path.join(source, f"zact_{code}_0.txt"))
-    z_core = 1 / y_core
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(f / 1e9, z_core.real, label="Re Z_core")
-    axes.plot(f / 1e9, z_core.imag, label="Im Z_core")
-    axes.set_xlabel("f (GHz)")
-    axes.set_ylabel("ohm (differential)")
-    axes.set_title(f"Core impedance, code {code}, vtune 0.2 V, cells extracted, tt, 1.62 V",
-                   fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    return figure
-
-
-def startup(plt, source, code=0):
+def startup(plt, corner="ss", code=0):
     """Differential tank voltage from the 1 mV start."""
-    t, (vd, *_rest) = read_wrdata(os.path.join(source, f"tran_{code}.txt"), 5)
+    t, (vd, *_rest) = read_wrdata(os.path.join(folder("tran", corner), f"tran_{code}.txt"), 5)
     figure, axes = plt.subplots(figsize=(5, 3.2))
     axes.plot(t * 1e9, vd, linewidth=0.4)
     axes.set_xlabel("t (ns)")
     axes.set_ylabel("v(tp) - v(tn) (V)")
-    axes.set_title(f"Start-up at code {code}, cells extracted, tt", fontsize=9)
+    axes.set_title(f"Start-up at code {code}, {corner}, cells extracted (tran)", fontsize=9)
     figure.tight_layout()
     return figure
 
@@ -109,9 +132,9 @@ def main():
     import matplotlib.pyplot as plt
 
     try:
-        plots = {"tuning_tt.png": tuning(plt, folder("zact", "tt_vdd_1.62")),
-                 "zcore_tt.png": impedance(plt, folder("zact", "tt_vdd_1.62")),
-                 "startup_tt.png": startup(plt, folder("tran", "tt"))}
+        plots = {"tuning.png": tuning(plt),
+                 "model_error.png": model_error(plt),
+                 "startup_ss.png": startup(plt)}
     except BenchError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -1,125 +1,60 @@
 # =============================================================================
 # raw.py
-# ngspice raw file reader
+# ngspice raw file reader on spicelib
 # =============================================================================
 
+import mmap
+
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 
 class RawError(ValueError):
     pass
 
 
+# spicelib faults that mean a garbled file rather than a bug
+SPICELIB_ERRORS = (SpiceReadException, ValueError, KeyError, IndexError, NotImplementedError)
+
+
 # -----------------------------------------------------------------------------
-# Header
+# Checks
 # -----------------------------------------------------------------------------
 
-def _line(data, pos):
-    end = data.find(b"\n", pos)
-    if end < 0:
-        end = len(data)
-    return data[pos:end].decode("latin-1").rstrip("\r"), end + 1
+def _check_header(plot, number, path):
+    # A short binary plot makes spicelib start the next header inside the
+    # following plot, which only shows as a first line without 'Title:'.
+    title = next((line for line in plot.header if line.strip()), "")
+    if not title.startswith("Title:"):
+        raise RawError(f"{path}: plot {number} does not start with a 'Title:' line")
 
-
-def _integer(header, key, path):
-    if key not in header:
-        raise RawError(f"{path}: header has no '{key}' line")
-    try:
-        return int(header[key])
-    except ValueError:
-        raise RawError(f"{path}: '{key}' is not an integer ({header[key]!r})") from None
-
-
-def _header(data, pos, path):
-    text, pos = _line(data, pos)
-    if not text.startswith("Title:"):
-        raise RawError(f"{path}: not an ngspice raw file (no 'Title:' line)")
-
-    header = {}
-    names = []
-    while True:
-        if pos >= len(data):
-            raise RawError(f"{path}: header ends before 'Binary:' or 'Values:'")
-        text, pos = _line(data, pos)
-        key, colon, value = text.partition(":")
-        key = key.strip()
-        if key in ("Binary", "Values"):
-            break
-        if key == "Variables":
-            count = _integer(header, "No. Variables", path)
-            for _ in range(count):
-                text, pos = _line(data, pos)
-                fields = text.split()
-                if len(fields) < 2:
-                    raise RawError(f"{path}: garbled variable line {text!r}")
-                names.append(fields[1].lower())
-            continue
-        if not colon and key:
-            raise RawError(f"{path}: garbled header line {text!r}")
-        header[key] = value.strip()
-
-    flags = header.get("Flags", "").lower().split()
-    if "complex" in flags:
-        complex_data = True
-    elif "real" in flags:
-        complex_data = False
-    else:
-        raise RawError(f"{path}: unknown flags {header.get('Flags')!r}")
+    flags = [flag.lower() for flag in plot.flags]
     if "unpadded" in flags:
         raise RawError(f"{path}: unpadded raw files are not supported")
+    if "real" not in flags and "complex" not in flags:
+        raise RawError(f"{path}: unknown flags {' '.join(plot.flags)!r}")
 
-    count = _integer(header, "No. Variables", path)
-    points = _integer(header, "No. Points", path)
-    if len(names) != count or count == 0:
-        raise RawError(f"{path}: header lists {len(names)} of {count} variables")
-    if points <= 0:
-        raise RawError(f"{path}: plot has no points")
-    return names, points, complex_data, key, pos
+    count = len(plot.get_trace_names())
+    if count != plot.nVariables:
+        raise RawError(f"{path}: header lists {count} of {plot.nVariables} variables")
 
 
-# -----------------------------------------------------------------------------
-# Data
-# -----------------------------------------------------------------------------
-
-def _binary(data, pos, names, points, complex_data, path):
-    width = 2 if complex_data else 1
-    count = points * len(names) * width
-    end = pos + 8 * count
-    if end > len(data):
-        raise RawError(f"{path}: binary data truncated ({len(data) - pos} of {8 * count} bytes)")
-    values = np.frombuffer(data, dtype="<f8", count=count, offset=pos)
-    values = values.reshape(points, len(names), width)
-    if complex_data:
-        return values[..., 0] + 1j * values[..., 1], end
-    return values[..., 0].copy(), end
-
-
-def _ascii(data, pos, names, points, complex_data, path):
-    needed = points * (len(names) + 1)
-    tokens = []
-    while len(tokens) < needed:
-        if pos >= len(data):
-            raise RawError(f"{path}: ascii data truncated ({len(tokens)} of {needed} fields)")
-        text, pos = _line(data, pos)
-        if text.startswith("Title:"):
-            raise RawError(f"{path}: ascii data truncated ({len(tokens)} of {needed} fields)")
-        tokens.extend(text.split())
-    if len(tokens) != needed:
-        raise RawError(f"{path}: ascii data has extra fields after point {points - 1}")
-
-    rows = [tokens[k:k + len(names) + 1] for k in range(0, needed, len(names) + 1)]
-    values = np.empty((points, len(names)), dtype=complex if complex_data else float)
-    for index, row in enumerate(rows):
-        if row[0] != str(index):
-            raise RawError(f"{path}: ascii point {index} is labelled {row[0]!r}")
-        try:
-            if complex_data:
-                values[index] = [complex(*map(float, field.split(","))) for field in row[1:]]
-            else:
-                values[index] = [float(field) for field in row[1:]]
-        except (TypeError, ValueError):
-            raise RawError(f"{path}: garbled value at ascii point {index}") from None
-    return values, pos
+def _check_tail(plot, record, path):
+    # spicelib stops after the last complete plot and silently drops what
+    # follows (extra fields, a cut header). Only white space may follow the
+    # data of the last plot.
+    label = b"Binary:" if plot.raw_type == "binary:" else b"Values:"
+    with open(path, "rb") as stream, \
+            mmap.mmap(stream.fileno(), 0, access=mmap.ACCESS_READ) as data:
+        start = data.find(b"\n", data.rfind(label)) + 1
+        if plot.raw_type == "binary:":
+            if data[start + plot.nPoints * record:].strip():
+                raise RawError(f"{path}: data follows the last plot")
+        else:
+            fields = len(data[start:].split())
+            needed = plot.nPoints * (plot.nVariables + 1)
+            if fields != needed:
+                raise RawError(f"{path}: ascii data of the last plot has {fields} of {needed} fields")
 
 
 # -----------------------------------------------------------------------------
@@ -132,29 +67,33 @@ def read_raw(path):
     Binary and ascii files, real and complex, are read. In a complex plot the
     scale (frequency) is returned as a real vector.
     """
+    # Headers only, because traces_to_read='*' takes the names of the first
+    # plot for every plot. The dialect is given for files without 'Command:'.
     try:
-        with open(path, "rb") as stream:
-            data = stream.read()
+        plots = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False).plots
     except OSError as error:
         raise RawError(f"{path}: cannot read ({error.strerror})") from None
+    except SPICELIB_ERRORS as error:
+        raise RawError(f"{path}: spicelib cannot read the file ({error})") from error
 
-    plot = None
-    pos = 0
-    while True:
-        while pos < len(data) and data[pos:pos + 1].isspace():
-            pos += 1
-        if pos >= len(data):
-            break
-        names, points, complex_data, kind, pos = _header(data, pos, path)
-        read = _binary if kind == "Binary" else _ascii
-        values, pos = read(data, pos, names, points, complex_data, path)
-        plot = (names, values, complex_data)
+    if not plots:
+        raise RawError(f"{path}: no complete plot found")
+    for number, plot in enumerate(plots, start=1):
+        _check_header(plot, number, path)
 
-    if plot is None:
-        raise RawError(f"{path}: file is empty")
+    # Last plot
+    last = plots[-1]
+    names = last.get_trace_names()
+    try:
+        last.read_trace_data(names)
+        waves = [np.array(last.get_wave(name)) for name in names]
+    except OSError as error:
+        raise RawError(f"{path}: cannot read ({error.strerror})") from None
+    except SPICELIB_ERRORS as error:
+        raise RawError(f"{path}: spicelib cannot read the file ({error})") from error
+    _check_tail(last, sum(wave.itemsize for wave in waves), path)
 
-    names, values, complex_data = plot
-    vectors = {name: values[:, index] for index, name in enumerate(names)}
-    if complex_data:
-        vectors[names[0]] = vectors[names[0]].real.copy()
+    vectors = {name.lower(): wave for name, wave in zip(names, waves)}
+    if np.iscomplexobj(waves[0]):
+        vectors[names[0].lower()] = waves[0].real.copy()
     return vectors

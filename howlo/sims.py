@@ -12,6 +12,8 @@ import numpy as np
 from howlo.bench import BenchError, dispatch, read_admittance, read_wrdata
 from howlo.measure import (MeasureError, best_band_margin, crossings, frequency,
                            margin_in_window)
+from howlo.fit import FitError
+from howlo.model import ModelError
 from howlo.raw import RawError, read_raw
 from howlo.trim import NoBandError, TrimError, select
 
@@ -27,6 +29,7 @@ CYCLES = 50
 def environment():
     try:
         return {"dir": os.environ["SIGNOFF_DIR"],
+                "corner": os.environ["SIGNOFF_CORNER"],
                 "header": os.environ["SIGNOFF_HEADER"],
                 "netlist": os.environ["SIGNOFF_NETLIST"],
                 "vdd": float(os.environ["SIGNOFF_VDD"]),
@@ -71,6 +74,16 @@ def transient(code, vtune, vtune_end, tstep, tstop, out, prefix=""):
                       f"wrdata {out} vd", "destroy all"])
 
 
+def admittance(sweep, out):
+    """Control lines that write Y_core and Y_tank, each across the tank, of split.inc."""
+    return "\n".join([sweep,
+                      "let vd = v(tp) - v(tn)", "let ic = (i(vip) - i(vin)) / 2",
+                      "let yc = ic / vd", "let yt = (0.5 - ic) / vd",
+                      "let ycr = real(yc)", "let yci = imag(yc)",
+                      "let ytr = real(yt)", "let yti = imag(yt)",
+                      f"wrdata {out} ycr yci ytr yti", "destroy all"])
+
+
 def read_edges(path, tstep):
     """Frequencies of the 50 cycles before the vtune step and the 50 at the end."""
     t, (vd,) = read_wrdata(path, 1)
@@ -94,12 +107,7 @@ def coverage(env):
         for end, vtune in ((0, 0.2), (1, vhi)):
             lines += [f"alterparam code = {code}", f"alterparam vtune = {vtune}",
                       f"alterparam vtune_end = {vtune}", "reset",
-                      "ac lin 141 50g 120g",
-                      "let vd = v(tp) - v(tn)", "let ic = (i(vip) - i(vin)) / 2",
-                      "let yc = ic / vd", "let yt = (0.5 - ic) / vd",
-                      "let ycr = real(yc)", "let yci = imag(yc)",
-                      "let ytr = real(yt)", "let yti = imag(yt)",
-                      f"wrdata cov_{code}_{end}.txt ycr yci ytr yti", "destroy all"]
+                      admittance("ac lin 141 50g 120g", f"cov_{code}_{end}.txt")]
     for code in (0, 15):
         lines.append(transient(code, 0.2, vhi, EDGE_STEP, EDGE_STOP, f"edge_{code}.txt"))
     run_deck(env, "coverage", "benches/split.inc", "\n".join(lines))
@@ -290,13 +298,25 @@ def stress(env):
 # Entry
 # -----------------------------------------------------------------------------
 
-BENCHES = {"coverage": coverage, "bandsel": bandsel, "stress": stress}
+# The model benches import this module, so they are loaded on call
+def model_bench(env):
+    from howlo.modelbench import model as bench
+    return bench(env)
+
+
+def modeltran_bench(env):
+    from howlo.modelbench import modeltran as bench
+    return bench(env)
+
+
+BENCHES = {"coverage": coverage, "bandsel": bandsel, "stress": stress, "model": model_bench,
+           "modeltran": modeltran_bench}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     return dispatch("howlo.sims", BENCHES, argv, environment,
-                    (BenchError, MeasureError, TrimError, RawError))
+                    (BenchError, MeasureError, TrimError, RawError, FitError, ModelError))
 
 
 if __name__ == "__main__":

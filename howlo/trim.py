@@ -42,15 +42,16 @@ def _value(value, name):
     return value
 
 
-def fit_scale(f0, f15, model, temp, vdd):
+def fit_scale(f0, f15, model, temp, vdd, vtune=None):
     """Inductance factor a and capacitance offset b that put the model on both readings.
 
-    1 / (2 pi f)^2 = a L (C(code) + b) at codes 0 and 15 is linear in a and
-    a b, so the pair is solved exactly.
+    1 / (2 pi f)^2 = a L (C(code, f) + b) at codes 0 and 15 is linear in a
+    and a b, with C taken at each reading's own frequency, so the pair is
+    solved exactly.
     """
-    vmid = vdd / 2
-    c0 = model.capacitance(CODE_LOW, vmid, temp, vdd)
-    c15 = model.capacitance(CODE_HIGH, vmid, temp, vdd)
+    vmid = vdd / 2 if vtune is None else vtune
+    c0 = model.capacitance(CODE_LOW, vmid, temp, vdd, f0)
+    c15 = model.capacitance(CODE_HIGH, vmid, temp, vdd, f15)
     inductance = model.params["L"]
 
     w0 = 1 / (2 * math.pi * f0) ** 2 / inductance

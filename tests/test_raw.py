@@ -111,6 +111,14 @@ def test_last_plot_is_returned(tmp_path, writer):
     assert list(vectors) == ["time", "v(out)", "i(vdd)"]
 
 
+@pytest.mark.parametrize("writer", [binary_plot, ascii_plot], ids=["binary", "ascii"])
+def test_last_plot_values_are_returned(tmp_path, writer):
+    first = writer(REAL_NAMES, REAL_VALUES)
+    second = writer(REAL_NAMES, 2 * REAL_VALUES)
+    vectors = read_raw(write(tmp_path, first + second))
+    assert np.array_equal(vectors["v(out)"], 2 * REAL_VALUES[:, 1])
+
+
 # -----------------------------------------------------------------------------
 # Bad files
 # -----------------------------------------------------------------------------

@@ -247,3 +247,16 @@ now reads every sample's own output and lists a failed sample as failed. The
 cause in the circuit is not found yet; the sample stands open in the pending
 list. The bias loops of the tail (two regulators and a Brokaw cell with a
 two-stage amplifier) are the first suspect.
+
+## 23 Core capacitance fit that traded Cbc against the series path
+
+The first cut of the model bench fitted the core's capacitance over 63 to
+91 GHz as Cbc plus the series path c_s / (1 + (f_g / f)^2), all three from
+the one base-driven sweep. Over that narrow span the constant and the
+series term are nearly alike, so at ss and ss_cold the fit returned a
+negative Cbc (-4.2 and -5.8 fF, model bench, cells extracted) and the
+parameter check stopped the run. The bench now drives the core's collectors
+with the bases held, which reads Cbc apart (40 fF at tt), and fits only c_s
+and f_g to the base sweep. The model then holds the macro's small-signal
+resonance within 0.008 GHz at every code and corner (model bench, first
+run of the four corners).
