@@ -12,7 +12,7 @@ import numpy as np
 
 from howlo import fit
 from howlo.bench import BenchError, read_admittance, read_wrdata
-from howlo.measure import cycle_peaks, frequency, fundamental, resonance_window, single_root
+from howlo.measure import frequency, fundamental, resonance_window, single_root
 from howlo.model import BITS, BOLTZMANN, Model, phase_noise_dbc
 from howlo.sims import admittance, run_deck, transient
 
@@ -230,6 +230,17 @@ def fitted(env):
     return Model(params), blocks[near], quality
 
 
+def compare(fitted_model, measured, env, out, label):
+    """Scaled model against measured frequencies at mid-supply tuning, written to out."""
+    error, raw = fit.errors(fitted_model, measured, env["vdd"] / 2, env["temp"], env["vdd"])
+    worst = max(error, key=lambda code: abs(error[code]))
+    with open(os.path.join(env["dir"], out), "w") as handle:
+        handle.write(f"code {label} f_model_ghz\n")
+        for code in range(2**BITS):
+            handle.write(f"{code} {measured[code] / 1e9:.5f} {(measured[code] + error[code]) / 1e9:.5f}\n")
+    return error, raw, worst
+
+
 def model(env):
     """Model fitted from the blocks at this corner, and its error on the macro."""
     folder, vdd, temp = env["dir"], env["vdd"], env["temp"]
@@ -251,12 +262,7 @@ def model(env):
     for code in range(2**BITS):
         sweeps[code] = read_admittance(os.path.join(folder, f"res_{code}.txt"))
         measured[code] = resonance(*sweeps[code])
-    error, raw = fit.errors(fitted_model, measured, vmid, temp, vdd)
-    worst = max(error, key=lambda code: abs(error[code]))
-    with open(os.path.join(folder, "model_codes.txt"), "w") as handle:
-        handle.write("code f_macro_ghz f_model_ghz\n")
-        for code in range(2**BITS):
-            handle.write(f"{code} {measured[code] / 1e9:.5f} {(measured[code] + error[code]) / 1e9:.5f}\n")
+    error, raw, worst = compare(fitted_model, measured, env, "model_codes.txt", "f_macro_ghz")
 
     # the scaled model across the tuning range, against the macro at its ends
     scaled = fit.scaled_to(fitted_model, measured[0], measured[2**BITS - 1], vmid, temp, vdd)
@@ -324,8 +330,7 @@ TRAN_CYCLES = 40
 
 def modeltran(env):
     """The fitted model scaled to transients at codes 0 and 15, against transients at every code."""
-    folder, vdd, temp = env["dir"], env["vdd"], env["temp"]
-    vmid = vdd / 2
+    folder, vmid = env["dir"], env["vdd"] / 2
     fitted_model, _, _ = fitted(env)
     lines = ["save v(tp) v(tn) v(ep) v(en)"]
     lines += [transient(code, vmid, vmid, 1, TRAN_STOP, f"tr_{code}.txt") for code in range(2**BITS)]
@@ -334,11 +339,6 @@ def modeltran(env):
     for code in range(2**BITS):
         t, (vd,) = read_wrdata(os.path.join(folder, f"tr_{code}.txt"), 1)
         measured[code] = frequency(t, vd, TRAN_CYCLES)
-    error, raw = fit.errors(fitted_model, measured, vmid, temp, vdd)
-    worst = max(error, key=lambda code: abs(error[code]))
-    with open(os.path.join(folder, "modeltran_codes.txt"), "w") as handle:
-        handle.write("code f_tran_ghz f_model_ghz\n")
-        for code in range(2**BITS):
-            handle.write(f"{code} {measured[code] / 1e9:.5f} {(measured[code] + error[code]) / 1e9:.5f}\n")
+    error, raw, worst = compare(fitted_model, measured, env, "modeltran_codes.txt", "f_tran_ghz")
     return [("max_err_ghz", abs(error[worst]) / 1e9), ("worst_code", worst), ("raw_err_ghz", raw / 1e9),
             ("f_c0_ghz", measured[0] / 1e9), ("f_c15_ghz", measured[2**BITS - 1] / 1e9)]

@@ -27,9 +27,12 @@ which reads the frequency at codes 0 and 15.
 The figures below come from `signoff run signoff/howlo.toml` in the run of
 `.ci/run` on a clean clone on 2026-12-23. Core, varactor and bank are
 extracted from their drawn layouts (capacitance only), tail and buffer are
-schematic, and the wire loads between the cells are estimated. The datasheet,
-doc/datasheet.md, gives every corner, the tank budget, the Monte Carlo record
-and the crossings.
+schematic, and the wire loads between the cells are estimated. The model row
+holds the Python model, fitted from block runs at each corner, against the
+macro's small-signal resonance at every code, and the phase noise is a Leeson
+estimate from .noise at the operating point. The datasheet, doc/datasheet.md,
+gives every corner, the tank budget, the model, the Monte Carlo record and
+the crossings.
 
 | row | limit | worst figure (extracted cells) | where | status |
 |-----|-------|--------------------------------|-------|--------|
@@ -40,10 +43,10 @@ and the crossings.
 | vce (npn13G2) | <= 1.6 V | 1.599 V | ff | met |
 | lv_stress (sg13_lv) | <= 1.32 V | 1.280 V | ff | met |
 | power | <= 60 mW | 58.8 mW | tt | met |
-| model | <= 0.4 GHz | not measured |  | bench not built, pending |
-| main_tt (band selection) | >= 0.5 GHz | 0.540 GHz | tt | met |
+| model (model against transistors) | <= 0.4 GHz | 0.0074 GHz | ff | met |
+| main_tt (band selection) | >= 0.5 GHz | 0.559 GHz | tt | met |
 | main (band selection) | >= 0.5 GHz | -2.07 GHz (the trim finds no code) | ff | missed at ss, ff and ss_cold, pending |
-| phase_noise (stretch) | <= -85 dBc/Hz | not measured |  | bench not built |
+| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -94.6 dBc/Hz | ss | met |
 | pushing (stretch) | <= 0.5 GHz/V | 0.81 GHz/V | ss | missed |
 | cm_margin (own) | < 0.8 | 0.0032 | ss_cold | met |
 | cm_decay (own) | < 0.5 | 0.070 | ff | met |
@@ -83,9 +86,16 @@ Single benches and the longer runs, outside CI:
     make tran CORNER=ff CODE=9 VTUNE=0.9
     python -m howlo.trim --f0 78.2e9 --f15 76.5e9
     make mc N=200
+    make params
+    make modeltran
     make budget
     make crossings
     make plots
+
+`make params` regenerates the shipped model parameters (howlo/params_typ.json)
+from the model bench at tt, and `make modeltran` holds the fitted model
+against transients at every code and corner. The Python package reads
+ngspice's raw files through spicelib, which pip installs with it.
 
 ## Layout of the repository
 

@@ -9,9 +9,21 @@ units with one differential sg13_lv switch per bit, and finely by npn13G2
 collector-base varactors on vtune. One emitter follower a side drives a 50 ohm
 load through cap_cmim coupling. The macro needs no logic. The code pins come
 from the transceiver's 1.2 V domain, and the band is picked at power-up by the
-trim procedure of section 11.
+trim procedure of section 13. The blocks and their bias lines are shown
+below.
 
-Core, varactor and bank are drawn (section 10), and every bench of the macro
+```
+                 vdd
+                  |
+   iref --> tail --+-- ep, en --> core ---- tp, tn ---- buffer --> outp, outn (50 ohm each)
+             |  |                  |         |
+             |  +-- vbf (buffer sinks, flat)  coil (centre tap to vb, Q = 15)
+             +-- vb -------------- coil
+             +-- vvb ------------- varactor --- vtune
+             +-- vsw, vdb -------- bank ------- b0 b1 b2 b3 (1.2 V pins)
+```
+
+Core, varactor and bank are drawn (section 12), and every bench of the macro
 simulates their extracted netlists (capacitance only). Tail, buffer and the
 coil model stay schematic, with estimated wire loads between the cells. A
 figure below is called extracted when it comes from such a run.
@@ -143,10 +155,10 @@ extracted. Each row is the worst over the corners that the row names.
 | vce (npn13G2) | <= 1.6 V | 1.599 V | ff | met, by 1 mV |
 | lv_stress (sg13_lv) | <= 1.32 V | 1.280 V | ff | met |
 | power | <= 60 mW | 58.8 mW | tt | met |
-| model | <= 0.4 GHz | not measured | | bench not built, pending |
-| main_tt (band selection) | >= 0.5 GHz | 0.540 GHz | tt | met |
+| model (model against transistors) | <= 0.4 GHz | 0.0074 GHz | ff | met |
+| main_tt (band selection) | >= 0.5 GHz | 0.559 GHz | tt | met |
 | main (band selection) | >= 0.5 GHz | -2.07 GHz (the trim finds no code) | ff | missed at ss, ff and ss_cold, pending |
-| phase_noise (stretch) | <= -85 dBc/Hz | not measured | | bench not built |
+| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -94.6 dBc/Hz | ss | met |
 | pushing (stretch) | <= 0.5 GHz/V | 0.81 GHz/V | ss | missed |
 | cm_margin (own) | < 0.8 | 0.0032 | ss_cold | met |
 | cm_decay (own) | < 0.5 | 0.070 | ff | met |
@@ -189,16 +201,133 @@ reaches the core's voltage limit at ff. The large-signal ratio (transient over
 small-signal frequency at vtune = 0.2 V) follows the excess margin, as in the
 first cut.
 
-![Small-signal band per code](plots/tuning_tt.png)
+The start-up at ss, the corner that the start-up row names, is shown below
+(tran, code 0, extracted cells).
 
-![Core impedance at code 15](plots/zcore_tt.png)
+![Start-up at code 0, ss](plots/startup_ss.png)
 
-![Start-up at code 0](plots/startup_tt.png)
+The plots of this datasheet are made by `make plots` (`howlo/plots.py`) from
+the bench files of the sign-off run.
 
-The plots are made by `make plots` (`howlo/plots.py`) from the run's bench
-files.
+## 7 Frequency model
 
-## 7 Mismatch
+### 7.1 Equations
+
+The Python model (`howlo/model.py`) gives the frequency of each side of the
+differential tank as
+
+    f = 1 / (2 pi sqrt(L C))
+    C = C_fixed(f, T, VDD) + C_var(vtune, T, VDD) + C_bank(code, T)
+
+with the terms below. Every parameter p with a temperature law follows
+p (1 + tc (T - 27 C)).
+
+| term | equation | parameters |
+|------|----------|------------|
+| fixed | c_wire + (c_buf + c_bc) (1 + kv (VDD - 1.8 V)) + c_s / (1 + (f_g / f)^2) | wire loads, buffer input, core Cbc, the core's series path C1 + Cbe with C2 + emitter load, and its gm over that path's sum as a frequency |
+| varactor | n (Cj + c_jfix) ccpl / (Cj + c_jfix + ccpl), Cj = cj0 / (1 + (vtune - vvb) / pc)^mc | units a side, coupling capacitor, junctions of one unit, vvb = vvb0 + dvvb_dT (T - 27) + dvvb_dV (VDD - 1.8) |
+| bank | c_off + sum over set bits of dc_i | all bits off, one step a bit |
+
+The core's share falls with frequency, so f is found by iteration from
+77 GHz. The bank needs no other term, because every tail leg is on at every
+code (section 4). The junction's built-in potential (0.56 V, -2.1 mV/K) is the kit's
+and is held while the grading and zero-bias capacitance are fitted, and a
+forward-biased junction follows the tangent beyond 0.8 pc, as in SPICE.
+
+### 7.2 Fit from block runs
+
+The model bench (`python -m howlo.sims model`, benches/blocks.inc) fits the
+parameters at the corner being judged. Each block sits on its own pair of
+tank nodes, driven differentially from the tank's DC level and biased by one
+tail, so it keeps the operating point it has in the macro. The bench reads
+the coil's inductance, the buffer's input capacitance, the core's Cbc (its
+collectors driven with the bases held) and its capacitance from 63 GHz to
+91 GHz, the varactor at nine values of vtune, the bank with every bit off and
+with each bit on alone, and one coupling capacitor. It does so at -40, 27 and
+125 C and at a second supply, and fits a line in temperature to each term.
+The wire loads are read from the top-level netlist. The shipped typical set
+(`howlo/params_typ.json`) is this fit at tt, written by `make params`.
+
+The fitted values at each corner of the sign-off run are listed below (model
+bench, extracted cells, at the corner's own temperature and supply).
+
+| corner | Cbc (fF) | c_s (fF) | f_g (GHz) | vvb (V) | varactor span, 0.2 V to VDD - 0.2 V (fF) | bit 0 step (fF) | varactor fit rms (fF) |
+|--------|----------|----------|-----------|---------|------------------------------------------|-----------------|-----------------------|
+| tt | 39.86 | 208.38 | 71.28 | 0.639 | 15.27 | 1.540 | 0.007 |
+| ss | 45.36 | 231.16 | 54.95 | 0.508 | 23.86 | 1.507 | 0.006 |
+| ff | 34.97 | 178.04 | 91.97 | 0.730 | 11.87 | 1.421 | 0.006 |
+| ss_cold | 42.47 | 214.81 | 62.40 | 0.714 | 13.49 | 1.507 | 0.006 |
+
+### 7.3 Model against transistors
+
+The same bench finds the small-signal resonance of the whole macro (root of
+Im(Y_core + Y_tank), split.inc) at every code with vtune = VDD/2, scales the
+fitted model to the codes 0 and 15 frequencies with an inductance factor and
+a capacitance offset, and prints the worst error over the 16 codes
+(model.max_err_ghz, the model row). It also prints the model's error before
+scaling and, after scaling, at both tuning ends of codes 0 and 15. The
+figures of the sign-off run are listed below.
+
+| corner | f code 0 (GHz) | f code 15 (GHz) | error before scaling (GHz) | scaled, worst of 16 codes (GHz) | worst code | scaled, tuning ends (GHz) |
+|--------|----------------|-----------------|----------------------------|---------------------------------|------------|---------------------------|
+| tt | 80.467 | 78.547 | 0.281 | 0.0053 | 10 | 0.0105 |
+| ss | 75.567 | 73.979 | 0.099 | 0.0053 | 7 | 0.0074 |
+| ff | 86.132 | 84.001 | 0.117 | 0.0074 | 10 | 0.0144 |
+| ss_cold | 77.884 | 76.055 | 0.042 | 0.0039 | 7 | 0.0092 |
+
+![Tuning at every corner, model and macro](plots/tuning.png)
+
+![Model error per code](plots/model_error.png)
+
+The trim scales the model to transient readings rather than small-signal
+resonances. `make modeltran` (design/budget.toml, outside CI) repeats the
+comparison against 1.5 ns transients of the macro at all 16 codes, frequency
+from the last 40 cycles, with the model fitted at each corner and scaled to
+the transients at codes 0 and 15. Its run of 2026-12-23 (runs/model_tran.txt,
+extracted cells, 38 CPU-minutes) is listed below.
+
+| corner | f code 0 (GHz) | f code 15 (GHz) | error before scaling (GHz) | scaled, worst of 16 codes (GHz) | worst code |
+|--------|----------------|-----------------|----------------------------|---------------------------------|------------|
+| tt | 78.228 | 76.464 | 2.520 | 0.016 | 8 |
+| ss | 74.636 | 73.176 | 1.015 | 0.018 | 8 |
+| ff | 81.575 | 79.775 | 4.487 | 0.015 | 8 |
+| ss_cold | 76.037 | 74.431 | 1.890 | 0.020 | 8 |
+
+The error before scaling is the large-signal drop (1 to 5 %), which the
+scaling takes up because it changes little from code 0 to code 15.
+
+## 8 Phase-noise estimate
+
+The phase noise is an estimate, not a simulation of the oscillator's noise,
+because ngspice has no periodic noise analysis. The model bench takes it at
+code 8 and vtune = VDD/2 from Leeson's equation
+
+    L(df) = 10 log10( 2 F k T / P_sig (1 + (f0 / (2 Q df))^2) )
+
+with the loaded Q from .ac (omega / 2G dB/domega of the tank at the root of
+Im(Y_core + Y_tank), G the tank's loss conductance), the noise factor from
+.noise (the noise current across the tank, the output noise density times
+|Y_core + Y_tank|^2, over 4 k T G), and the signal power from a 1.5 ns
+transient (fundamental of the differential swing, squared, times G / 2). f0
+is the transient's frequency. The flicker corner is not included, so the
+figure at 1 MHz holds only where the flicker corner lies well below 1 MHz.
+
+The estimates of the sign-off run are listed below (model bench, extracted
+cells).
+
+| corner | loaded Q | noise factor | signal power (dBm) | L(1 MHz) (dBc/Hz) |
+|--------|----------|--------------|--------------------|-------------------|
+| tt | 12.98 | 5.38 | 2.9 | -96.9 |
+| ss | 11.27 | 5.68 | 2.8 | -94.6 |
+| ff | 14.48 | 5.11 | 3.9 | -99.8 |
+| ss_cold | 11.94 | 5.08 | 0.8 | -95.7 |
+
+The kit's rppd resistors make thermal noise in .noise: one bias resistor of
+the varactor alone reads 0.996 to 0.997 of 4 k T R at every corner (model
+bench, rppd_noise_ratio). The bench does not check the sg13_lv switches of
+the bank in the same way.
+
+## 9 Mismatch
 
 `make mc N=200` runs the zact bench at ss, 1.62 V, 125 C, the corner of the
 lowest margin, with 200 mismatch samples. Its record is kept in `runs/`:
@@ -221,7 +350,7 @@ Most of the spread comes from the tail current. The Brokaw cell that sets the
 rising line works with a few millivolts across its resistor at 27 C, so its
 offset moves the rising legs' current by about 8 % (one sigma) at ss.
 
-## 8 Crossings
+## 10 Crossings
 
 Each block's shortest bench was run once at the crossings of the
 specification's ranges by `make crossings` (design/crossings.toml, outside
@@ -245,7 +374,7 @@ which the specification does not bind (it sets power at typical only). The
 highest, 73.9 mW at ff, 1.62 V, 125 C, comes from the tail's rise with
 temperature on fast devices (18.8 mA a side). No case needed a new row.
 
-## 9 Bias
+## 11 Bias
 
 The bias lines from the tailop bench at the four corners (schematic tail
 block) are listed below, from the same sign-off run.
@@ -260,7 +389,7 @@ block) are listed below, from the same sign-off run.
 vvb falls by about 1.3 mV/K, and the buffer sinks stay within 11 % of each
 other over the corners.
 
-## 10 Layout
+## 12 Layout and area
 
 `layout/draw.py` draws core, varactor and bank as three leaf cells in
 klayout.db, each symmetric about the differential axis. The core's halves are
@@ -296,23 +425,29 @@ coil, listed below (spice/howlo.spice).
 The extraction is capacitance only. The inductance and resistance of the
 TopMetal1 tank strips (up to 150 um in the varactor) are not simulated.
 
-## 11 Trim procedure
+## 13 Trim procedure
 
 The transceiver's controller reads the output frequency at codes 0 and 15
 with vtune at VDD/2 and runs
 
     python -m howlo.trim --f0 F0 --f15 F15 [--temp T] [--vdd V]
 
-which scales the model to the two readings with an inductance factor and a
-fixed-capacitance offset, evaluates each code's band edges at vtune = 0.2 V
-and VDD - 0.2 V, and returns the code with the largest margin to 77 GHz
-together with the frequency that checks it at VDD/2. Readings with f15 >= f0,
-non-numeric readings or a band set that cannot hold 77 GHz exit non-zero. The
-shipped parameter set (`howlo/params_typ.json`) was fitted by `python -m
-howlo.fit` to the zact run at tt, 1.8 V with the cells extracted (0.004 GHz
-rms, 0.009 GHz worst), and its temperature terms are still those of the plan.
+which scales the shipped model (section 7) to the two readings with an
+inductance factor and a fixed-capacitance offset, evaluates each code's band
+edges at vtune = 0.2 V and VDD - 0.2 V at the given temperature and supply,
+and returns the code with the largest margin to 77 GHz together with the
+frequency that checks it at VDD/2. Readings with f15 >= f0, non-numeric or
+missing readings, and a band set that cannot hold 77 GHz exit non-zero with
+a plain message. For example, the tt readings of the sign-off run (78.23 GHz
+and 76.47 GHz, bandsel) give code 7 with a predicted margin of 0.55 GHz, and
+the bandsel bench measured 0.559 GHz on the macro at that code.
 
-## 12 Verification
+The bandsel bench runs this procedure on the macro at every corner: it reads
+transients at codes 0 and 15, calls the trim with the corner's temperature
+and supply, and measures the band of the code it returns (or, where the trim
+refuses, of the code it finds nearest).
+
+## 14 Verification
 
 Each figure is printed by one bench, as listed below.
 
@@ -323,6 +458,7 @@ Each figure is printed by one bench, as listed below.
 | stress | command | peak Vce of every npn13G2 and peak voltage of every sg13_lv terminal pair at codes 0, 1 and 15, rectified shift of vvb and of the varactor bases at vtune = 0.2 V |
 | coverage | command | f_ss edges of all codes scaled by transients at codes 0 and 15, coverage.margin_ghz, large-signal ratios |
 | bandsel | command | readings at codes 0 and 15, the trim's code (or the code it finds nearest when it refuses) and that code's transient edges, bandsel.margin_ghz |
+| model | command | block runs, the fitted parameters, the model against the macro's small-signal resonance at every code (model.max_err_ghz), the phase-noise estimate (model.pn_1mhz_dbc) and the rppd noise check |
 | push | deck, .ac | df/dVDD of f_ss at code 7, vtune 0.9 V |
 | bankq | deck, .ac | bank steps and Q |
 | tailop | deck, op and transient | bias, headroom, start-up and the step response of both loops |
@@ -331,19 +467,32 @@ Each figure is printed by one bench, as listed below.
 Transients use trapezoidal steps of at most 0.2 ps from the operating point.
 The even-mode start puts 1 mV on both core emitters. Because the drawn cells
 are not exactly symmetric, that start also seeds the odd mode, so the even
-mode is judged only until the odd mode has grown to 1 mV. A transient of the extracted macro takes about 23 s of CPU time per
-ns at typical (tran, 8.5 ns in 192 s, on an earlier sizing with the same
-three cells extracted), three to four times the schematic's.
-The extraction lists every switch finger of the bank as a device of its own
-(68 sg13_lv devices in the macro against 8 in the schematic). The whole of `.ci/run` took
-153 CPU-minutes (39.8 minutes on 8 cores shared with other runs).
+mode is judged only until the odd mode has grown to 1 mV. A transient of the
+extracted macro takes about 17 s of CPU time per ns at typical (bandsel,
+11 ns in 186 s). The model bench takes about 90 s of CPU time a corner. The
+whole of `.ci/run` took 171 CPU-minutes (24.8 minutes on 8 cores). The
+model bench took 6.2 CPU-minutes for its four corners when run alone, and
+the faults check 148 s on 8 cores.
 
-Two planted faults are checked by the sign-off: a Miller capacitor of the tail
-drawn at a tenth of its side (`tests/faults/tail_miller_cap.patch`, caught by
-ref_stability) and a missing via stack in the varactor
-(`tests/faults/varactor_missing_via.patch`, caught by LVS).
+Three planted faults are checked by the sign-off, each a patch applied to a
+copy of the design:
 
-The rows not met and the parts not built are kept in `signoff/pending`, which
-CI prints. Not run: the model bench and the phase-noise estimate (not built),
-mismatch at corners other than ss beyond the sign-off's 30 samples, resistance
-extraction, and any check of the assembled macro's layout.
+| patch | fault | caught by |
+|-------|-------|-----------|
+| tests/faults/tail_miller_cap.patch | Miller capacitor of the tail drawn at a tenth of its side | ref_stability |
+| tests/faults/varactor_missing_via.patch | missing via stack in the drawn varactor | LVS of the varactor |
+| tests/faults/bank_bits_reversed.patch | code pins wired to the bank in reverse order at the top level | model (1.14 GHz at code 3, tt) |
+
+The rows and parts that stand open in `signoff/pending`, which CI prints,
+are listed below with their reasons.
+
+| item | reason |
+|------|--------|
+| coverage | missed after three recorded attempts (failures 12, 16, 19 and 20), best -2.07 GHz at ff, -40 C; the band set spans about 2.3 % against a corner spread of about 9 % |
+| main | missed at ss, ff and ss_cold for the same cause; met at tt (main_tt) |
+| mc_operating_point | sample 96 of `make mc N=200` found no operating point at code 3, vtune = VDD - 0.2 V |
+
+Not run: mismatch at corners other than ss beyond the sign-off's 30 samples,
+resistance extraction, any check of the assembled macro's layout, and a
+noise simulation of the oscillating circuit (the phase noise is the estimate
+of section 8). The stretch row pushing is printed and missed (0.81 GHz/V).
