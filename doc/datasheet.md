@@ -470,7 +470,10 @@ are not exactly symmetric, that start also seeds the odd mode, so the even
 mode is judged only until the odd mode has grown to 1 mV. A transient of the
 extracted macro takes about 17 s of CPU time per ns at typical (bandsel,
 11 ns in 186 s). The model bench takes about 90 s of CPU time a corner. The
-whole of `.ci/run` took 171 CPU-minutes (24.8 minutes on 8 cores). The
+whole of `.ci/run` took 171 CPU-minutes (24.8 minutes on 8 cores) at the
+commit whose figures this datasheet gives, and 157 CPU-minutes (22.6
+minutes) on the next one, which changed the model bench's code but none of
+its figures. The
 model bench took 6.2 CPU-minutes for its four corners when run alone, and
 the faults check 148 s on 8 cores.
 
