@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from howlo.model import BITS, FC, T_NOMINAL, VDD_NOM, X_CLAMP, check_params
+from howlo.model import BITS, T_NOMINAL, VDD_NOM, check_params, grading
 from howlo.trim import fit_scale
 
 # Built-in potential of the npn13G2 base-collector junction and its slope,
@@ -91,11 +91,9 @@ def core(f, c_core, c_bc):
 
 
 def shape(v_reverse, pc, mc):
-    """Junction capacitance over its zero-bias value, with the model's tangent."""
-    x = np.maximum(np.asarray(v_reverse, dtype=float) / pc, X_CLAMP)
-    inside = 1 / (1 + np.maximum(x, -FC)) ** mc
-    tangent = (1 + mc * (-x - FC) / (1 - FC)) / (1 - FC) ** mc
-    return np.where(x >= -FC, inside, tangent)
+    """The model's junction grading at each reverse bias."""
+    x = np.asarray(v_reverse, dtype=float) / pc
+    return np.vectorize(lambda value: grading(value, mc), otypes=[float])(x)
 
 
 def junction(runs, n):
@@ -164,7 +162,6 @@ def parameters(blocks, supply, source):
 
     # supply slopes, then every value referred to the nominal supply
     vdd, vdd2 = supply["vdd"], supply["vdd2"]
-    # slope per volt at vdd, then referred to the value at the nominal supply
     slope = (supply["static2"] / supply["static"] - 1) / (vdd2 - vdd)
     kv = slope / (1 - slope * (vdd - VDD_NOM))
     dvvb_dv = (supply["vvb2"] - supply["vvb"]) / (vdd2 - vdd)

@@ -170,14 +170,7 @@ class Model:
         if pc <= 0:
             raise ModelError(f"built-in voltage {pc:.3g} V at {temp} C is not positive")
         cj0 = p["cj0"] * (1 + p["tc_cj0"] * dt)
-
-        # Forward bias past fc pc follows the tangent, as in SPICE, and stops at 0.9 pc
-        x = max(_real(v_reverse, "v_reverse") / pc, X_CLAMP)
-        if x >= -FC:
-            cj = cj0 / (1 + x) ** p["mc"]
-        else:
-            cj = cj0 / (1 - FC) ** p["mc"] * (1 + p["mc"] * (-x - FC) / (1 - FC))
-        return cj + p["c_jfix"]
+        return cj0 * grading(_real(v_reverse, "v_reverse") / pc, p["mc"]) + p["c_jfix"]
 
     def varactor_capacitance(self, vtune, temp=T_NOMINAL, vdd=VDD_NOM):
         p = self.params
@@ -217,6 +210,17 @@ class Model:
                 return f_next
             f = f_next
         raise ModelError(f"frequency did not settle at code {code}, vtune {vtune} V")
+
+
+def grading(x, mc):
+    """Junction capacitance over its zero-bias value at x = v_reverse / pc.
+
+    Forward bias past fc pc follows the tangent, as in SPICE, and stops at 0.9 pc.
+    """
+    x = max(x, X_CLAMP)
+    if x >= -FC:
+        return 1 / (1 + x) ** mc
+    return (1 + mc * (-x - FC) / (1 - FC)) / (1 - FC) ** mc
 
 
 def _code(code):

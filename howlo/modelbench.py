@@ -84,15 +84,20 @@ def read_blocks(path):
     return f, {name: columns[2 * k] + 1j * columns[2 * k + 1] for k, name in enumerate(COLUMNS)}
 
 
-def read_bias(path):
-    """vvb from a print of v(vvb) and v(vb)."""
+def read_print(path, node):
+    """Value of v(node) from the output of an ngspice print."""
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing")
     found = dict(re.findall(r"^\s*v\((\w+)\)\s*=\s*(\S+)", open(path).read(), re.M))
     try:
-        return float(found["vvb"])
+        return float(found[node])
     except (KeyError, ValueError):
-        raise BenchError(f"{path} holds no value of v(vvb)") from None
+        raise BenchError(f"{path} holds no value of v({node})") from None
+
+
+def read_bias(path):
+    """vvb from a print of v(vvb) and v(vb)."""
+    return read_print(path, "vvb")
 
 
 def wire_capacitance(text):
@@ -300,10 +305,7 @@ def model(env):
     pn = phase_noise_dbc(PN_OFFSET, f_large, q, factor, p_signal, temp)
 
     # the kit's rppd must make thermal noise, or the noise factor reads low
-    found = re.search(r"v\(rn\)\s*=\s*(\S+)", open(os.path.join(folder, "rppd_op.txt")).read())
-    if not found:
-        raise BenchError("rppd_op.txt holds no value of v(rn)")
-    resistance = float(found.group(1)) / RPPD_CURRENT
+    resistance = read_print(os.path.join(folder, "rppd_op.txt"), "rn") / RPPD_CURRENT
     _, (rppd_noise,) = read_wrdata(os.path.join(folder, "rppd_noise.txt"), 1)
     rppd_ratio = float(rppd_noise[0]) ** 2 / (4 * BOLTZMANN * (temp + 273.15) * resistance)
     return [("max_err_ghz", abs(error[worst]) / 1e9), ("worst_code", worst),
