@@ -70,9 +70,16 @@ modeltran:
 	    | tee runs/model_tran.txt
 
 # budget benches and the crossings, outside CI
+# CODE0_EDGES: code 0 band edges in GHz, ff at -40 C with vtune = 0.2 V and
+# ss at 125 C with vtune = VDD - 0.2 V, from the coverage run
+CODE0_EDGES ?=
+
 budget:
 	signoff sim design/budget.toml tailsweep --corner ss --at vdd=1.62 --out build/budget/tailsweep
 	signoff sim design/budget.toml bankfom --corner ss --schematic --out build/budget/bankfom
+	signoff sim design/budget.toml tuneslope --corner tt,ss,ff,ss_cold --out build/budget/tuneslope
+	$(if $(CODE0_EDGES),HOWLO_CODE0_EDGES=$(CODE0_EDGES)) signoff sim design/budget.toml frontier --corner ss \
+	    --out build/budget/frontier
 
 crossings:
 	signoff sim design/crossings.toml bankq tailop zact tran $(J) \

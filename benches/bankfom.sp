@@ -4,9 +4,9 @@ bankfom: trim bank unit figure of merit against switch width
 * bankfom.sp  trim bank switch figure of merit bench
 *==============================================================================
 
-.param wsw     = 8.5
-.param ngsw    = 5
-.param unit    = 1.7
+.param wsw     = 4.0
+.param ngsw    = 3
+.param unit    = 1.14
 .param pin_on  = 0
 .param rsd     = 1m
 .param rgate   = 1m
@@ -54,11 +54,11 @@ vdrive    tp       tn       dc 0 ac 1
 .control
 let omega = 2 * pi * 77e9
 
-foreach width 7 8.5 10 11 13
+foreach width 3 4 5 6 7
   *----------------------------------------------------------------------------
   * Layout and resistance of this width
   *----------------------------------------------------------------------------
-  * Odd finger counts of 1.7 to 1.9 um, as in the bank. Per side the switch
+  * Odd finger counts, fingers of 1.0 to 2.3 um (1.3 to 1.9 in the bank). Per side the switch
   * has (ng + 1) / 2 diffusion strips, each with one row of contacts and one
   * column of vias per level up to Metal5, which holds the bottom plate.
   let ng = 2 * floor($width / 3.7) + 1

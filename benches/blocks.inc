@@ -4,18 +4,27 @@
 * ============================================================================
 * Each block sits on its own pair of tank nodes, driven 0.5 V each way from
 * the tank's DC level vb, so it keeps the bias it has in the macro. The
-* drives cancel at vb, so the blocks do not see one another. The core's
-* emitters carry the tail legs as in the macro.
+* drives cancel at vb, so the blocks do not see one another. Each block is
+* reached through its own branch of the macro's wiring, so its figure holds
+* that wiring too, and the core's emitters carry the tail legs through theirs.
 
 .include spice/coil.spice
+.include spice/wiring.spice
 .include benches/drive.inc
 
-xtail  vdd iref ep en vbn vbf vb vvb vsw vdb 0  tail
-xcore  vddc cp cn ep en 0                      core
-xvar   vp vn vtune vvb 0                       varactor
-xbank  kp kn b0 b1 b2 b3 vsw vdb 0             bank
-xbuf   vdd up un vbf outp outn 0               buffer
-xcoil  lp ln vb                                coil
+xtail  vdd iref tep ten vbn vbf vb vvb vsw vdb 0  tail
+xcore  vddc ccp ccn ep en 0                       core
+xvar   vcp vcn vtune vvb 0                        varactor
+xbank  kcp kcn b0 b1 b2 b3 vsw vdb 0              bank
+xbuf   vdd ucp ucn vbf outp outn 0                buffer
+xcoil  lp ln vb                                   coil
+
+* branch wiring
+xwcore  cp cn ccp ccn 0    wire_core
+xwvar   vp vn vcp vcn 0    wire_varactor
+xwbank  kp kn kcp kcn 0    wire_bank
+xwbuf   up un ucp ucn 0    wire_buffer
+xwtail  ep en tep ten 0    wire_tail
 
 * one coupling capacitor of the varactor, alone
 xccpl  mp 0  cap_cmim w=10.9u l=10.9u

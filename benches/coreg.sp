@@ -16,8 +16,8 @@ xcore     vdd      bp       bn       ep       en       0        core
 vbias     vb       0        dc {vdd - 0.1}
 rbp       vb       tp       1k
 rbn       vb       tn       1k
-iep       ep       0        dc 8m
-ien       en       0        dc 8m
+iep       ep       0        dc 4.4m
+ien       en       0        dc 4.4m
 
 *------------------------------------------------------------------------------
 * Differential drive
@@ -37,7 +37,9 @@ let ic = (i(vip) - i(vin)) / 2
 let yc = ic / vd
 let gneg = -1e3 * real(yc)
 let ccore = 1e15 * imag(yc) / omega
+let per_ma = gneg / 4.4
 echo "gneg_ms = $&gneg"
+echo "gneg_per_ma = $&per_ma"
 echo "c_core_ff = $&ccore"
 .endc
 .end

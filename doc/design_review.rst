@@ -222,3 +222,44 @@ The cases found and their coverage are listed in the table below.
      - The budget keeps the measured drop.
      - ``coverage`` bench, ``ratio_c0_lo`` and ``ratio_c15_lo`` at every
        corner and temperature.
+
+4 Review of the drawn tank
+--------------------------
+
+The drawn tank of the second sign-off was reviewed for what its
+capacitance-only extraction leaves out. The cases found and their coverage
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U0
+     - The drawn cells held about 450 fF a side against a 9.58 pH coil, and
+       their wiring (18 to 140 pH a branch, traced from the GDS) was larger
+       than the coil on every branch but the nearest varactor unit. The
+       core's emitter bus resonated with C2 below 77 GHz. The extraction
+       holds capacitance only, so no bench saw it.
+     - high
+     - Tank at about three times the impedance (30 pH coil), cells redrawn
+       compact about the axis, and each branch's series inductance and
+       resistance estimated from the drawing and put in series in the
+       macro's netlist, at most a third of the coil a branch and a tenth
+       inside a cell.
+     - The wiring table of the datasheet (section 4.1) and its test, and the
+       wiring subcircuits that every macro bench simulates. The run of the
+       old cells with their wiring is in the design failures.
+   * - U1
+     - Scaling every block alike while the bank stays at the MIM minimum
+       gives the bank twice its share and leaves the core short, so the
+       margin at code 15, ss, 1.62 V, 125 C falls near 1.0.
+     - high
+     - Blocks sized by their share of the tank, not by the scale, with the
+       core near 8 devices a side and the buffer's load on the tank cut.
+     - The frontier of the datasheet (section 5.5) and the negres row in
+       mismatch at every corner.

@@ -238,6 +238,56 @@ def tailsweep(folder):
 
 
 # -----------------------------------------------------------------------------
+# tuneslope
+# -----------------------------------------------------------------------------
+
+def read_value(path):
+    """The one number an ngspice echo wrote to a file."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    words = open(path).read().split()
+    try:
+        (value,) = [float(word) for word in words]
+    except ValueError:
+        raise BenchError(f"{path} does not hold exactly one number") from None
+    return value
+
+
+def tuning_slope(vtune, f_ss):
+    """Slope df/dvtune at the midpoints, and the least over the largest.
+
+    The tuning voltage must rise along the sweep. A slope that changes sign
+    gives a ratio at or below zero.
+    """
+    vtune = np.asarray(vtune, dtype=float)
+    f_ss = np.asarray(f_ss, dtype=float)
+    if vtune.size < 3 or vtune.size != f_ss.size or np.any(np.diff(vtune) <= 0):
+        raise BenchError("tuning sweep is too short, uneven or not ascending in vtune")
+    slope = np.diff(f_ss) / np.diff(vtune)
+    largest = np.max(np.abs(slope))
+    if largest == 0:
+        raise BenchError("tuning sweep has no slope")
+    middle = 0.5 * (vtune[1:] + vtune[:-1])
+    return middle, slope, float(np.min(slope) / largest)
+
+
+def tuneslope(folder):
+    """f_ss at each vtune point of the sweep, with its slope figures."""
+    vtune, f_ss = [], []
+    for k in read_steps(os.path.join(folder, "tuneslope_points.txt"))[0]:
+        vtune.append(read_value(os.path.join(folder, f"tuneslope_vtune_{k}.txt")))
+        f, y_core, y_tank = read_admittance(os.path.join(folder, f"tuneslope_{k}.txt"))
+        f_ss.append(margin_in_window(f, y_core, y_tank)[0])
+    middle, slope, ratio = tuning_slope(vtune, f_ss)
+    figures = [(f"f_{k}_ghz", f / 1e9) for k, f in enumerate(f_ss)]
+    figures += [(f"slope_{k}_ghz_per_v", s / 1e9) for k, s in enumerate(slope)]
+    figures += [("slope_min_ghz_per_v", float(np.min(slope)) / 1e9),
+                ("slope_max_ghz_per_v", float(np.max(slope)) / 1e9), ("slope_ratio", ratio),
+                ("range_ghz", (f_ss[-1] - f_ss[0]) / 1e9)]
+    return figures
+
+
+# -----------------------------------------------------------------------------
 # Core impedance table
 # -----------------------------------------------------------------------------
 
@@ -270,7 +320,8 @@ def table(argv):
 # Entry
 # -----------------------------------------------------------------------------
 
-BENCHES = {"zact": zact, "tran": tran, "push": push, "tailsweep": tailsweep}
+BENCHES = {"zact": zact, "tran": tran, "push": push, "tailsweep": tailsweep,
+           "tuneslope": tuneslope}
 
 
 def main(argv=None):

@@ -20,12 +20,11 @@ TEMPS     = (-40.0, 27.0, 125.0)
 SWEEP     = "ac lin 15 63g 91g"
 F_BLOCK   = 77e9
 VTUNES    = 9
-UNITS     = 8
+UNITS     = 4
 PN_CODE   = 8
 PN_OFFSET = 1e6
 PN_STOP   = 1.5e-9
 PN_CYCLES = 20
-TOP       = "spice/howlo.spice"
 RPPD_CURRENT = 1e-6
 CURVE_CODES  = (0, 5, 10, 15)
 
@@ -98,25 +97,6 @@ def read_print(path, node):
 def read_bias(path):
     """vvb from a print of v(vvb) and v(vb)."""
     return read_print(path, "vvb")
-
-
-def wire_capacitance(text):
-    """Mean of the wire loads from tp and from tn to vss in howlo_tank."""
-    body = re.search(r"^\.subckt\s+howlo_tank\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise BenchError("top level has no howlo_tank")
-    values = {}
-    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
-    for line in body.group(1).splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0].lower().startswith("c") and words[2] == "vss":
-            match = re.fullmatch(r"([0-9.]+)([fap])", words[3].lower())
-            if not match:
-                raise BenchError(f"wire load {words[3]!r} is not read")
-            values[words[1]] = float(match.group(1)) * scale[match.group(2)]
-    if "tp" not in values or "tn" not in values:
-        raise BenchError("howlo_tank has no wire load on tp and tn")
-    return 0.5 * (values["tp"] + values["tn"])
 
 
 # -----------------------------------------------------------------------------
@@ -200,8 +180,8 @@ def fitted(env):
     vmid = vdd / 2
     vtunes = [float(v) for v in np.linspace(0.2, vdd - 0.2, VTUNES)]
     vdd2 = vdd + 0.1 if vdd < 1.9 else vdd - 0.1
-    with open(TOP) as handle:
-        c_wire = wire_capacitance(handle.read())
+    # The wire loads ride with each block through its branch of the wiring
+    c_wire = 0.0
 
     # block runs at three temperatures, then the second supply last, since
     # alterparam of vdd holds for the rest of the deck

@@ -89,6 +89,78 @@ def startup(plt, corner="ss", code=0):
     return figure
 
 
+BUDGET = "build/budget"
+
+
+def budget_folder(bench, corner):
+    path = os.path.join(BUDGET, bench, "spec", bench, corner)
+    if not os.path.isdir(path):
+        raise BenchError(f"{path} is missing; run make budget first")
+    return path
+
+
+def figures(path):
+    """name = value lines of a bench's post output."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing; run make budget first")
+    values = {}
+    for line in open(path).read().splitlines():
+        if " = " in line:
+            name, value = line.split(" = ", 1)
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise BenchError(f"{path}: {line!r} is not a figure") from None
+    if not values:
+        raise BenchError(f"{path} holds no figure")
+    return values
+
+
+def tuning_slope(plt):
+    """df/dvtune at code 8 against vtune at every corner (tuneslope, make budget)."""
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        source = budget_folder("tuneslope", corner)
+        values = figures(os.path.join(source, "post.log"))
+        count = sum(1 for name in values if name.startswith("slope_") and name[6].isdigit())
+        vtune = []
+        for k in range(count + 1):
+            with open(os.path.join(source, f"tuneslope_vtune_{k}.txt")) as handle:
+                vtune.append(float(handle.read()))
+        middle = [0.5 * (a + b) for a, b in zip(vtune[:-1], vtune[1:])]
+        axes.plot(middle, [values[f"slope_{k}_ghz_per_v"] for k in range(count)], "o-",
+                  markersize=3, label=corner)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("df/dvtune (GHz/V)")
+    axes.set_title("Tuning slope at code 8, cells extracted (tuneslope)", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    return figure
+
+
+def frontier(plt, corner="ss"):
+    """Margin at code 15, ss, 125 C against the bank's ratio, from block figures."""
+    source = budget_folder("frontier", corner)
+    curve = table(os.path.join(source, "frontier_curve.txt"))
+    values = figures(os.path.join(source, "command.log"))
+    figure, axes = plt.subplots(figsize=(5.5, 3.6))
+    axes.plot(curve["ratio"], curve["margin"], label="as built")
+    axes.plot(curve["gate_ratio"], curve["gate_margin"], "--", label="switch gates at 1.25 V")
+    axes.plot([values["ratio"]], [values["block_margin"]], "ko", label="design")
+    axes.axhline(1.2, color="k", linewidth=0.6)
+    axes.axhline(values["floor"], color="k", linewidth=0.6, linestyle=":",
+                 label="1.2 in 30 samples")
+    if "needed_ratio" in values:
+        axes.axvline(values["needed_ratio"], color="r", linewidth=0.8, label="corners need")
+    axes.set_xlabel("f(code 0) / f(code 15)")
+    axes.set_ylabel("margin, code 15")
+    axes.set_title("Coverage frontier, ss, 1.62 V, 125 C, cells extracted (frontier)",
+                   fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    return figure
+
+
 def layout(folder="build/gds", out=os.path.join(OUT, "layout.png")):
     """The three drawn cells side by side, rendered with the kit's layer colours."""
     import klayout.db as db
@@ -134,7 +206,9 @@ def main():
     try:
         plots = {"tuning.png": tuning(plt),
                  "model_error.png": model_error(plt),
-                 "startup_ss.png": startup(plt)}
+                 "startup_ss.png": startup(plt),
+                 "tuning_slope.png": tuning_slope(plt),
+                 "frontier.png": frontier(plt)}
     except BenchError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

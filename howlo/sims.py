@@ -4,6 +4,7 @@
 # =============================================================================
 
 import os
+import re
 import subprocess
 import sys
 
@@ -295,6 +296,117 @@ def stress(env):
 
 
 # -----------------------------------------------------------------------------
+# frontier
+# -----------------------------------------------------------------------------
+
+FRONTIER_EXTRA = (0, 1, 2, 3, 4)
+GATE_LEVEL = 1.25
+GATE_DIVIDER = 0.970
+
+
+def frontier(env):
+    """Block figures at the code 15 resonance, the margin against the bank's span."""
+    from howlo.frontier import curve, margin, needed_ratio, on_frontier, ratio, shares
+    from howlo.modelbench import PAIRS
+
+    vhi = env["vdd"] - 0.2
+    lines = ["save v(tp) v(tn) i(vip) i(vin)"]
+    for end, vtune in ((0, 0.2), (1, vhi)):
+        lines += ["alterparam code = 15", f"alterparam vtune = {vtune}", "reset",
+                  admittance("ac lin 141 50g 120g", f"front_{end}.txt")]
+    run_deck(env, "frontier_macro", "benches/split.inc", "\n".join(lines))
+    ends = []
+    for end, vtune in ((0, 0.2), (1, vhi)):
+        f, y_core, y_tank = read_admittance(os.path.join(env["dir"], f"front_{end}.txt"))
+        ends.append(margin_in_window(f, y_core, y_tank) + (vtune,))
+    f_ss, zact_margin, vtune = min(ends, key=lambda item: item[1])
+
+    # blocks at that resonance: code 15 against extra current, code 0, and
+    # code 15 with the switch gates at the regulated level
+    names = ["core", "varactor", "bank", "buffer", "coil"]
+    point = f"ac lin 1 {f_ss:.6e} {f_ss:.6e}"
+    runs = [(f"b15_{extra}", 15, extra, None) for extra in FRONTIER_EXTRA]
+    runs += [("b0", 0, 0, None), ("gate", 15, 0, GATE_LEVEL / GATE_DIVIDER)]
+    lines = ["save " + " ".join(f"v({p}) v({n}) i({sp}) i({sn})" for p, n, sp, sn in PAIRS.values())]
+    for label, code, extra, vdig in runs:
+        lines += [f"alterparam code = {code}", f"alterparam vtune = {vtune}",
+                  f"alterparam extra = {extra}m"]
+        if vdig is not None:
+            lines.append(f"alterparam vdig = {vdig:.4f}")
+        lines += ["reset", point]
+        vectors = []
+        for name in names:
+            p, n, source_p, source_n = PAIRS[name]
+            lines += [f"let y_{name} = (i({source_n}) - i({source_p})) / (v({p}) - v({n}))",
+                      f"let r_{name} = real(y_{name})", f"let i_{name} = imag(y_{name})"]
+            vectors += [f"r_{name}", f"i_{name}"]
+        lines += [f"wrdata {label}.txt {' '.join(vectors)}", "destroy all"]
+        if vdig is not None:
+            lines.append(f"alterparam vdig = {env_vdig(env)}")
+    run_deck(env, "frontier_blocks", "benches/frontier.inc", "\n".join(lines))
+
+    omega = 2 * np.pi * f_ss
+    read = {}
+    for label, *_ in runs:
+        _, columns = read_wrdata(os.path.join(env["dir"], f"{label}.txt"), 2 * len(names))
+        read[label] = {name: (float(columns[2 * k][0]), float(columns[2 * k + 1][0]) / omega)
+                       for k, name in enumerate(names)}
+
+    def blocks(on, off):
+        return {"core": on["core"], "varactor": on["varactor"], "buffer": on["buffer"],
+                "coil": on["coil"], "bank_on": on["bank"], "bank_off": off["bank"]}
+
+    built = blocks(read["b15_0"], read["b0"])
+    lever = blocks(read["gate"], read["b0"])
+    figures = [("f_ss_ghz", f_ss / 1e9), ("vtune_v", vtune), ("zact_margin", zact_margin),
+               ("block_margin", margin(built)), ("ratio", ratio(built))]
+    figures += list(shares(built, omega).items())
+    for extra in FRONTIER_EXTRA:
+        g, c = read[f"b15_{extra}"]["core"]
+        figures.append((f"k_core_{extra}ma", -g / (omega * c)))
+    figures.append(("floor", FRONTIER_FLOOR))
+    if NEEDED in os.environ:
+        try:
+            edges = [float(word) * 1e9 for word in os.environ[NEEDED].split(",")]
+        except ValueError:
+            edges = []
+        if len(edges) != 2:
+            raise BenchError(f"{NEEDED} must hold two band edges in GHz, got {os.environ[NEEDED]!r}")
+        figures.append(("needed_ratio", needed_ratio(*edges)))
+    figures.append(("gate_margin", margin(lever)))
+    figures.append(("gate_q_bank", omega * lever["bank_on"][1] / lever["bank_on"][0]))
+    for floor in (1.2, FRONTIER_FLOOR):
+        label = f"{floor:g}".replace(".", "p")
+        figures.append((f"scale_at_{label}", on_frontier(built, floor)[0]))
+        figures.append((f"ratio_at_{label}", on_frontier(built, floor)[1]))
+        figures.append((f"gate_ratio_at_{label}", on_frontier(lever, floor)[1]))
+    with open(os.path.join(env["dir"], "frontier_curve.txt"), "w") as handle:
+        handle.write("scale share ratio margin gate_share gate_ratio gate_margin\n")
+        scales = np.linspace(0.25, 3.0, 56)
+        for scale, row, gate in zip(scales, curve(built, scales), curve(lever, scales)):
+            handle.write(f"{scale:.3f} " + " ".join(f"{value:.5f}" for value in row + gate) + "\n")
+    return figures
+
+
+# Code 0 band edges in GHz of the fastest corner at vtune = 0.2 V and the
+# slowest at VDD - 0.2 V, from a coverage run, as "f_lo,f_hi"
+NEEDED = "HOWLO_CODE0_EDGES"
+
+# Nominal margin that holds 1.2 over 30 mismatch samples: the negres row at
+# ss fell 0.16 below the nominal margin (1.466 to 1.306)
+FRONTIER_FLOOR = 1.36
+
+
+def env_vdig(env):
+    """The corner's vdig, as the sign-off header sets it."""
+    with open(env["header"]) as handle:
+        found = re.findall(r"^\.param\s+vdig\s*=\s*(\S+)", handle.read(), re.M | re.I)
+    if len(found) != 1:
+        raise BenchError("the sign-off header sets vdig not exactly once")
+    return found[0]
+
+
+# -----------------------------------------------------------------------------
 # Entry
 # -----------------------------------------------------------------------------
 
@@ -310,7 +422,7 @@ def modeltran_bench(env):
 
 
 BENCHES = {"coverage": coverage, "bandsel": bandsel, "stress": stress, "model": model_bench,
-           "modeltran": modeltran_bench}
+           "modeltran": modeltran_bench, "frontier": frontier}
 
 
 def main(argv=None):

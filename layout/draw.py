@@ -149,114 +149,127 @@ class Sheet:
 # -----------------------------------------------------------------------------
 
 def draw_core(sheet):
-    count = 19                   # npn13G2, Nx = 1, a half
-    c1_side = 9.24               # cap_cmim C1, base to emitter
-    c2_side = 13.06              # cap_cmim C2, emitter to vss
+    # Device frame, npn13G2 Nx = 4 mirrored so that its base bar faces up,
+    # in um from the first emitter
+    RING       = (-3.35, 8.9)            # cell edges, rings abutted
+    EMITTER_X  = (-0.925, 6.475)         # emitter bar and collector bar
+    BASE_X     = (-0.975, 6.525)         # base bar
+    EMITTER_Y  = (-0.77, 0.785)          # emitter bar on Metal2
+    COLLECTOR  = -1.02                   # collector bar, upper edge
 
-    # Grid, in um from the channel centre
-    pitch = 6.7                  # npn13G2 cell width, rings abutted
-    axis = 2.5                   # array edge to the axis
-    h = 3.33                     # row origin, rows abutted at the channel
-    plate = h - 1.65 + 0.82      # tp plate half width, over the base stacks
-    bus = (h + 1.6, h + 4.1)     # emitter bus
-    strap = (h + 5.1, h + 6.3)   # vdd strap
-    rail = (-strap[1] - 1.8, -strap[1] - 0.5)
-    rows = ((count + 1) // 2, count // 2)
-    outer = -axis - rows[0] * pitch
-    middle = -axis - rows[0] * pitch / 2
-    link = (outer - 3.2, outer - 0.7)
-    c1_right = outer - 3.75
-    c1_left = c1_right - c1_side
-    c2_right = c1_left - 3.7
-    c2_left = c2_right - c2_side
+    # Rows, in um from the device row's centre line
+    BASE_Y     = (1.02, 3.0)             # base bar widened on Metal1
+    STRIP_Y    = (2.0, 3.0)              # base strip, Metal2 to Metal5
+    BASE_CUT_Y = (2.31, 2.73)            # TopVia1 row on the base strip
+    TANK_Y     = (1.87, 6.55)            # tp strip on TopMetal1, top edge
+    SHEET_Y    = (-2.45, 0.785)          # emitter sheet on Metal5, outer parts
+    ARM_CUT_Y  = (-2.35, -0.25)          # TopVia1 rows on the emitter sheet
+    ARM_TOP    = 0.21                    # ep on TopMetal1 over the emitters
+    SLAB_TOP   = -1.51                   # ep slab over C2
+    BOTTOM     = -10.32                  # ep pad, lower edge
+    VDD_Y      = (-4.7, -3.8)
+    VSS_Y      = (-6.5, -5.7)
 
-    npn = sheet.npn()
-    ptap = sheet.pcell("ptap1", w="1u", l="1u")
-    c1 = sheet.pcell("cmim", w=f"{c1_side}u", l=f"{c1_side}u")
-    c2 = sheet.pcell("cmim", w=f"{c2_side}u", l=f"{c2_side}u")
+    # Caps, centred on the ring between the two devices of a half
+    C1_SIDE    = 5.8
+    C2_SIDE    = 8.0
+    C1_TOP     = 5.95
+    C2_TOP     = -1.67
+    ENCLOSURE  = 0.6                     # Metal5 round MIM (MIM.c)
+    TOP_SPACE  = 1.66                    # TopMetal1 space, 1.64 and a margin
+    PLATE_GAP  = 0.3                     # Metal5 space between plates and sheet
+    BASE_GAP   = 0.4                     # base strip to the C1 plate
+    AXIS_GAP   = 0.85                    # ep TopMetal1 to the axis
 
-    # Left half (tp), mirrored later
-    # The two rows face the channel with their bases, so emitters and
-    # collectors leave outwards.
-    for side, in_row in zip((1, -1), rows):
-        shift = (rows[0] - in_row) * pitch / 2
-        for index in range(in_row):
-            x = -axis - shift - (index + 0.5) * pitch
-            y = side * h
-            sheet.place(npn, x, y, mirror=side < 0)
+    middle = RING[0] - RING[1]                    # half centre, inner rings on the axis
+    origins = (middle - RING[1], middle - RING[0])
+    edge = origins[0] + RING[0]
+    c1_half = C1_SIDE / 2
+    c2_half = C2_SIDE / 2
+    plate = c2_half + ENCLOSURE + PLATE_GAP       # emitter sheet clear of the C2 plate
+    arm = c1_half + TOP_SPACE                     # ep arms clear of the C1 tongue
+    span = origins[1] + EMITTER_X[1] - middle     # emitter sheet, half span
 
-            # Base stack
-            # It sits on a short Metal1 tongue towards the channel, which
-            # keeps its pads 0.77 um from the emitter metal.
-            sheet.box(METAL1, x - 0.975, y - side * 1.9, x + 0.975, y - side * 1.02)
-            sheet.via_stack("Metal1", "TopMetal1", x, y - side * 1.65, 3)
+    npn = sheet.layout.create_cell("npn13G2", "SG13_dev", {"Nx": 4})
+    c1 = sheet.pcell("cmim", w=f"{C1_SIDE}u", l=f"{C1_SIDE}u")
+    c2 = sheet.pcell("cmim", w=f"{C2_SIDE}u", l=f"{C2_SIDE}u")
+    tie = sheet.pcell("ptap1", w="7.2u", l="1u")
 
-            # Emitter stub out to the bus
-            for pair in (METAL3, METAL4):
-                sheet.box(pair, x - 0.925, y - side * 0.785, x + 0.925, side * bus[0])
-            for pair in (VIA2, VIA3):
-                sheet.cuts(pair, x - 0.865, y - side * 0.725, x + 0.865, y + side * 0.71)
+    def via_field(x1, y1, x2, y2, low, high):
+        """Via arrays from metal low to high (1 is Metal1) over a box."""
+        for level in range(low, high):
+            sheet.cuts(VIAS[level - 1], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
 
-            # Collector under the bus to the vdd strap
-            sheet.box(METAL1, x - 0.925, y + side * 1.01, x + 0.925, side * strap[0])
+    # ---- Left half (tp), mirrored later ------------------------------------
+    for index, origin in enumerate(origins):
+        sheet.place(npn, origin, 0, mirror=True)
+        e1, e2 = origin + EMITTER_X[0], origin + EMITTER_X[1]
+        b1, b2 = origin + BASE_X[0], origin + BASE_X[1]
 
-        # vdd strap
-        for pair in (METAL1, METAL2):
-            sheet.box(pair, outer, side * strap[0], 0, side * strap[1])
-        sheet.cuts(VIA1, outer + 0.06, side * (strap[0] + 0.06), -1.3, side * (strap[1] - 0.06))
-
-        # Emitter bus on Metal3 to Metal5
+        # Emitter bar up to the Metal5 sheet
         for pair in (METAL3, METAL4, METAL5):
-            sheet.box(pair, link[0], side * bus[0], -axis, side * bus[1])
-        for pair in (VIA3, VIA4):
-            sheet.cuts(pair, link[1] + 0.3, side * (bus[0] + 0.06), -axis - 0.06, side * (bus[1] - 0.06))
+            sheet.box(pair, e1, EMITTER_Y[0], e2, EMITTER_Y[1])
+        via_field(e1, EMITTER_Y[0], e2, EMITTER_Y[1], 2, 5)
 
-    # Emitter link at the outer end
-    for pair in (METAL3, METAL4, METAL5):
-        sheet.box(pair, link[0], -bus[1], link[1], bus[1])
-    for pair in (VIA3, VIA4):
-        sheet.cuts(pair, link[0] + 0.06, -bus[1] + 0.06, link[1] - 0.06, bus[1] - 0.06)
+        # Base strip up to the tp strip
+        # The strip keeps 1.2 um from the emitter metal and stops short of
+        # the C1 plate, which is the emitter, so its tp to ep coupling stays
+        # small. Metal1 alone feeds the inner end of each bar.
+        if index == 0:
+            strip = (b1, middle - c1_half - ENCLOSURE - BASE_GAP)
+        else:
+            strip = (middle + c1_half + ENCLOSURE + BASE_GAP, b2)
+        sheet.box(METAL1, b1, BASE_Y[0], b2, BASE_Y[1])
+        for pair in (METAL2, METAL3, METAL4, METAL5):
+            sheet.box(pair, strip[0], STRIP_Y[0], strip[1], STRIP_Y[1])
+        via_field(strip[0], STRIP_Y[0], strip[1], STRIP_Y[1], 1, 5)
+        sheet.cuts(TOPVIA1, strip[0] + 0.1, BASE_CUT_Y[0], strip[1] - 0.1, BASE_CUT_Y[1],
+                   0.42, 0.42)
 
-    # tp plate and riser
-    sheet.box(TOPMETAL1, c1_right - c1_side / 2, -plate, -axis - pitch / 2 + 0.82, plate)
-    sheet.box(TOPMETAL1, middle - 5.0, 0, middle + 5.0, strap[1])
+        # Collector down to the vdd rail
+        sheet.box(METAL1, e1, VDD_Y[1], e2, COLLECTOR)
 
-    # C1 on the channel, C2 beyond it
-    sheet.place(c1, c1_left, -c1_side / 2)
-    sheet.place(c2, c2_left, -c2_side / 2)
+    # Emitter sheet beside C2, ep vias to TopMetal1
+    for sign in (-1, 1):
+        near, far = middle + sign * plate, middle + sign * span
+        sheet.box(METAL5, near, SHEET_Y[0], far, SHEET_Y[1])
+        near, far = middle + sign * (arm + 0.44), middle + sign * (span - 0.1)
+        sheet.cuts(TOPVIA1, near, ARM_CUT_Y[0], far, ARM_CUT_Y[1], 0.42, 0.42)
 
-    # ep over to the C2 top plate
-    # Its TopMetal1 keeps 1.64 um from the C1 top plate (TM1.b).
-    sheet.box(METAL5, c1_left - 2.5, -3.2, c1_left - 0.6, 3.2)
-    sheet.cuts(TOPVIA1, c1_left - 2.31, -2.9, c1_left - 1.89, 2.9, 0.42, 0.42)
-    sheet.box(TOPMETAL1, c2_right - c2_side / 2, -3.4, c1_left - 1.45, 3.4)
+    # C1 between the bases, C2 under it
+    sheet.place(c1, middle - c1_half, C1_TOP - C1_SIDE)
+    sheet.place(c2, middle - c2_half, C2_TOP - C2_SIDE)
+    sheet.box(METAL5, middle - c1_half - ENCLOSURE, EMITTER_Y[0],
+              middle + c1_half + ENCLOSURE, C1_TOP + ENCLOSURE)
 
-    # ep down to the lower edge
-    sheet.box(TOPMETAL1, c2_right - 5.0, rail[0], c2_right - 1.0, 0)
+    # tp strip along the bases, tongue over C1
+    sheet.box(TOPMETAL1, origins[0] + BASE_X[0] - 0.5, TANK_Y[0],
+              origins[1] + BASE_X[1] + 0.5, TANK_Y[1])
+    sheet.box(TOPMETAL1, middle - c1_half, C1_TOP - C1_SIDE, middle + c1_half, TANK_Y[0])
 
-    # C2 bottom plate down to the vss rail
-    sheet.box(METAL5, c2_left + 0.5, rail[0], c2_left + 4.0, -c2_side / 2)
-    sheet.via_stack("Metal2", "Metal5", c2_left + 2.25, sum(rail) / 2, 4, 2)
+    # ep arms over the emitters, slab over C2 down to the pad
+    sheet.box(TOPMETAL1, edge, SLAB_TOP, middle - arm, ARM_TOP)
+    sheet.box(TOPMETAL1, middle + arm, SLAB_TOP, -AXIS_GAP, ARM_TOP)
+    sheet.box(TOPMETAL1, edge, BOTTOM, -AXIS_GAP, SLAB_TOP)
+
+    # Substrate tie under C2, up to its bottom plate
+    sheet.place(tie, middle - 3.6, VSS_Y[0] - 0.1)
+    for pair in (METAL3, METAL4):
+        sheet.box(pair, middle - 3.5, VSS_Y[0], middle + 3.5, VSS_Y[1])
+    via_field(middle - 3.5, VSS_Y[0], middle + 3.5, VSS_Y[1], 1, 5)
 
     sheet.mirror()
 
-    # vdd bar, vss rail and substrate ties
-    for pair in (METAL1, METAL2):
-        sheet.box(pair, -1.0, -strap[1], 1.0, strap[1])
-        sheet.box(pair, c2_left - 0.6, rail[0], -c2_left + 0.6, rail[1])
-    sheet.cuts(VIA1, -0.94, -strap[1] + 0.06, 0.94, strap[1] - 0.06)
-    sheet.cuts(VIA1, c2_left - 0.54, rail[0] + 0.06, -c2_left + 0.54, rail[1] - 0.06)
-    for x in (c2_left + 8.0, outer + 10.0, middle + 10.0):
-        for sign in (1, -1):
-            sheet.place(ptap, sign * x - 0.5, rail[0] + 0.15)
+    # ---- Rails and ports ---------------------------------------------------
+    sheet.box(METAL1, edge + 0.2, VDD_Y[0], -edge - 0.2, VDD_Y[1])
+    sheet.box(METAL2, middle - 3.5, VSS_Y[0], -middle + 3.5, VSS_Y[1])
 
-    # Ports
-    sheet.label(TOPMETAL1, middle, strap[1] - 1.0, "tp")
-    sheet.label(TOPMETAL1, -middle, strap[1] - 1.0, "tn")
-    sheet.label(TOPMETAL1, c2_right - 3.0, rail[0] + 0.65, "ep")
-    sheet.label(TOPMETAL1, -c2_right + 3.0, rail[0] + 0.65, "en")
-    sheet.label(METAL2, 0, strap[1] - 0.6, "vdd")
-    sheet.label(METAL1, 0, sum(rail) / 2, "vss")
+    sheet.label(TOPMETAL1, middle, TANK_Y[1] - 0.5, "tp")
+    sheet.label(TOPMETAL1, -middle, TANK_Y[1] - 0.5, "tn")
+    sheet.label(TOPMETAL1, middle, BOTTOM + 0.4, "ep")
+    sheet.label(TOPMETAL1, -middle, BOTTOM + 0.4, "en")
+    sheet.label(METAL1, 0, sum(VDD_Y) / 2, "vdd")
+    sheet.label(METAL2, 0, sum(VSS_Y) / 2, "vss")
 
 
 # -----------------------------------------------------------------------------
@@ -264,108 +277,129 @@ def draw_core(sheet):
 # -----------------------------------------------------------------------------
 
 def draw_varactor(sheet):
-    units = 8                    # units a side
-    npns = 6                     # npn13G2, Nx = 1, per unit
-    npn_columns = 3
+    plate    = 10.9                        # cmim side
+    pitch    = 15.05                       # npn13G2 Nx = 6 origins, substrate rings shared
+    origins  = (-12.15, -12.15 - pitch)    # inner and outer unit, inner ring shared on the axis
+    emitter  = 3.78                        # emitter strip centre off the strap axis, |y|
+    tap      = 1.74                        # collector via row off the emitter centre
+    strap    = emitter - tap               # vtune strap half height
+    band     = (emitter + 2.26, 12.25)     # vtune bands under the plates, |y|
+    reach    = 19.56                       # rppd contact centre to contact centre
+    lines    = (14.4, 13.0)                # rppd rows, |y|, inner and outer unit
+    bases    = (-9.5, -20.56)              # rppd base ends, inner and outer unit
+    top      = emitter + plate + 0.6       # cmim bottom plates' edge and the cell's upper edge
+    rail     = (-top - 1.46, -top - 0.36)  # vss on Metal1, the lower edge
+    shift    = -0.825                      # cmim origin off the npn origin
 
-    # Unit pitch and column width; a unit is the cmim beside its npn block,
-    # with the rppd under the block
-    npn_dx, npn_dy = 6.7, 6.66
-    height = 15.9
-    width = 35.1
-    strip = (4.05, 8.05)         # TopMetal1 strip over the cmim plates
+    # Metal1 bridges from the bands to the strap, beside the npns
+    bridges  = ((-30.3, -28.75), (-16.4, -13.7), (-1.35, 0.0))
 
-    cmim = sheet.pcell("cmim", w="10.9u", l="10.9u")
+    npn = sheet.layout.create_cell("npn13G2", "SG13_dev", {"Nx": 6})
+    cmim = sheet.pcell("cmim", w=f"{plate}u", l=f"{plate}u")
     rppd = sheet.pcell("rppd", w="0.5u", l="19u")
     ptap = sheet.pcell("ptap1", w="1u", l="1u")
-    npn = sheet.npn()
 
-    # Left half: column A holds tp units, column B tn units, and the mirror
-    # gives C (tp) and D (tn), so tp and tn alternate across the axis.
-    rows_of = (-(-units // 2), units // 2)
-    top = rows_of[0] * height
-    for column, rows in enumerate(rows_of):
-        x0 = -width * (2 - column)
+    def pillar(x, y, low, high, half=0.23):
+        for level in range(low, high + 1):
+            if level > 1:
+                sheet.box(METALS[level - 1], x - half, y - half, x + half, y + half)
+            if level < high:
+                sheet.box(VIAS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
-        for row in range(rows):
-            y0 = row * height
+    # ---- Units of the tp half -------------------------------------------------
+    # Each npn lies along the strap edge of its own plate: the emitter strip
+    # under the plate's Metal5, the collector contacts out of it towards the
+    # strap. Device coordinates (dx, dy) map to (origin + dx, side * (emitter - dy)).
+    for origin, line, base in zip(origins, lines, bases):
+        far = base - reach if base > -reach / 2 else base + reach
+        for side in (1, -1):
 
-            # cmim, bottom plate to the base line
-            sheet.place(cmim, x0 + 0.6, y0 + 2.35)
-            sheet.box(METAL5, x0 + 11.9, y0 + 7.9, x0 + 13.4, y0 + 9.1)
-            sheet.via_stack("Metal2", "Metal5", x0 + 13.0, y0 + 8.5, 2, 2)
-            sheet.box(METAL2, x0 + 12.7, y0 + 8.3, x0 + 30.85, y0 + 8.7)
+            def device(pair, dx1, dy1, dx2, dy2, cut=False):
+                corners = (origin + dx1, side * (emitter - dy1), origin + dx2, side * (emitter - dy2))
+                if cut:
+                    sheet.cuts(pair, *corners)
+                else:
+                    sheet.box(pair, *corners)
 
-            # rppd under the block, base end up to the base line
-            sheet.place(rppd, x0 + 33.41, y0 + 0.35, rotation=1)
-            sheet.via_stack("Metal1", "Metal2", x0 + 14.13, y0 + 0.6)
-            sheet.box(METAL2, x0 + 13.93, y0 + 0.5, x0 + 14.33, y0 + 8.7)
-            sheet.via_stack("Metal1", "Metal3", x0 + 33.69, y0 + 0.6)
-            sheet.box(METAL2, x0 + 33.46, y0 + 0.4, x0 + 33.92, y0 + 0.8)
+            # cmim and npn
+            sheet.place(cmim, origin + shift, side * emitter - (plate if side < 0 else 0))
+            sheet.place(npn, origin, side * emitter, mirror=side > 0)
 
-            # npn block: the lower row is flipped so that both rows face
-            # the base line with base and emitter, and vtune with collector
-            for index in range(npns):
-                x = x0 + 17.15 + (index % npn_columns) * npn_dx
-                flip = index < npn_columns
-                s = -1 if flip else 1
-                y = y0 + (5.18 if flip else 5.18 + npn_dy)
-                sheet.place(npn, x, y, mirror=flip)
-                sheet.box(METAL2, x - 0.925, y - s * 1.26, x + 0.925, y + s * 0.77)
-                for offset in (-0.605, 0.0, 0.605):
-                    sheet.box(VIA1, x + offset - 0.095, y - s * 1.235,
-                              x + offset + 0.095, y - s * 1.045)
-                sheet.box(METAL2, x - 0.3, y - s * 1.26, x + 0.3, y0 + 8.5)
-                sheet.box(METAL1, x - 0.925, y + s * 1.01, x + 0.925, y + s * 3.3)
-                sheet.box(METAL1, x, y + s * 2.6, x0 + width, y + s * 3.3)
+            # base joined to the emitter strip on Metal2
+            device(METAL2, -0.925, -1.26, 10.175, 0.77)
+            for finger in range(6):
+                dx = 1.85 * finger
+                device(VIA1, dx - 0.095, -1.235, dx + 0.095, -1.045)
 
-        # Column spines: vvb on Metal3 over the rppd ends, vtune on Metal1
-        sheet.box(METAL3, x0 + 33.39, -5.6, x0 + 33.99, rows * height)
-        sheet.box(METAL1, x0 + 34.3, -2.6, x0 + width, rows * height)
-        sheet.box(TOPMETAL1, x0 + strip[0], 3.0, x0 + strip[1], top)
+            # landing in the own plate, short
+            for pair in (METAL3, METAL4):
+                device(pair, 1.9, -1.2, 3.65, 0.3)
+            for pair in (VIA2, VIA3, VIA4):
+                device(pair, 1.96, -1.14, 3.59, 0.24, cut=True)
 
-        # Bus taps and substrate ties
-        sheet.via_stack("Metal1", "Metal2", x0 + 34.7, -2.0, 1, 2)
-        sheet.via_stack("Metal2", "Metal3", x0 + 33.69, -5.0, 1, 2)
-        for x in (6.0, 22.0):
-            sheet.place(ptap, x0 + x - 0.5, -8.8)
+            # collector vias up to the strap
+            # The collector's Metal1 is widened outwards so that the vias and
+            # the strap edge keep 1.0 um from the emitter strip; at 0.5 um the
+            # base picks up about 0.4 fF more to vtune.
+            device(METAL1, -0.925, 1.3, 10.175, tap + 0.22)
+            device(METAL2, -0.925, tap, 10.175, tap + 0.2)
+            for pair in (VIA1, VIA2):
+                device(pair, -0.875, tap + 0.005, 10.125, tap + 0.195, cut=True)
 
-    # Buses along the lower edge
-    sheet.box(METAL2, -2 * width + 34.0, -2.6, 0, -1.4)
-    sheet.box(METAL2, -2 * width + 33.0, -5.6, 0, -4.4)
-    sheet.box(METAL1, -2 * width, -9.0, 0, -7.6)
-    sheet.box(METAL2, -width - 0.5, -9.0, -width + 0.5, -4.4)
+            # rppd under the own plate, base end up to it, far end to vvb
+            centre = side * line
+            sheet.place(rppd, max(base, far) - 0.28, centre - 0.25, rotation=1)
+            pillar(base, centre, 1, 5)
+            pillar(far, centre, 1, 2)
+            sheet.box(METAL2, far - 0.2, centre, far + 0.2, 0)
+            if side < 0 and far < -reach / 2:
+                sheet.box(METAL2, far - 0.2, rail[0], far + 0.2, centre)
+
+        # substrate ties
+        for x in (origin + 1.0, origin + 7.0):
+            sheet.place(ptap, x - 0.5, rail[0] + 0.05)
+
+    # ---- vtune strap and bands ------------------------------------------------
+    # The strap between the rows alone would give the outer units 5.7 pH
+    # of collector path. Metal1 bands under the plates, 1.0 um clear of the
+    # base metal, run beside it and join it between the npns; Metal1 under
+    # Metal5 adds a third of what Metal3 there would to the base nets.
+    sheet.box(METAL3, origins[1] - 0.925, -strap, 0, strap)
+    for side in (1, -1):
+
+        # collector rows, bands and bridges on Metal1
+        sheet.box(METAL1, bridges[0][0], side * (emitter - 1.3), 0, side * (strap - 0.22))
+        sheet.box(METAL1, bridges[0][0], side * band[0], 0, side * band[1])
+        for left, right in bridges:
+            sheet.box(METAL1, left, side * (strap - 0.22), right, side * band[0])
+
+        # middle bridge down to the strap
+        joint = (bridges[1][0] + 0.1, side * 0.5, bridges[1][1] - 0.1, side * (emitter - 1.3))
+        for pair in (METAL1, METAL2, METAL3):
+            sheet.box(pair, *joint)
+        for pair in (VIA1, VIA2):
+            sheet.cuts(pair, joint[0] + 0.06, side * 0.56, joint[2] - 0.06, side * (emitter - 1.36))
+
+    # ---- vvb line, tank plate and rails ---------------------------------------
+    sheet.box(METAL2, bases[0] - reach - 0.2, -0.2, 0, 0.2)
+    tank = (origins[1] + shift + 0.41, origins[0] + shift + 10.49)
+    sheet.box(TOPMETAL1, tank[0], -top, tank[1], top)
+    sheet.box(METAL1, origins[1] - 3.35, rail[0], 0, rail[1])
 
     sheet.mirror()
 
-    # Tank links: tn runs under the C strip on Metal5
-    span = strip[1] - strip[0]
-    a, b = -2 * width + strip[0], -width + strip[0]
-    c, d = width - strip[1], 2 * width - strip[1]
-    tn_y, tp_y = (top + 0.5, top + 4.5), (top + 9.5, top + 13.5)
-    edge = top + 17.0
-    sheet.box(TOPMETAL1, a, top, a + span, edge)
-    sheet.box(TOPMETAL1, b, top, b + span, tn_y[1])
-    sheet.box(TOPMETAL1, c, top, c + span, tp_y[1])
-    sheet.box(TOPMETAL1, d, top, d + span, edge)
-    sheet.box(TOPMETAL1, b, tn_y[0], c - 2.5, tn_y[1])
-    sheet.box(TOPMETAL1, c + span + 2.5, tn_y[0], d + span, tn_y[1])
-    sheet.box(METAL5, c - 4.9, tn_y[0], c + span + 4.9, tn_y[1])
-    sheet.via_stack("Metal5", "TopMetal1", c - 3.7, top + 2.5, 2, 4, top_vias=(2, 4))
-    sheet.via_stack("Metal5", "TopMetal1", c + span + 3.7, top + 2.5, 2, 4, top_vias=(2, 4))
-    sheet.box(TOPMETAL1, a, tp_y[0], c + span, tp_y[1])
-
-    # Port stub for vtune on the axis
-    sheet.via_stack("Metal2", "Metal3", 0, -2.0, 2, 2)
-    sheet.box(METAL3, -0.5, -9.0, 0.5, -2.0)
+    # vtune down the axis
+    sheet.box(METAL3, -0.3, rail[0], 0.3, -strap)
 
     # Ports
-    sheet.label(TOPMETAL1, a + span / 2, edge - 1.0, "tp")
-    sheet.label(TOPMETAL1, d + span / 2, edge - 1.0, "tn")
-    sheet.label(METAL3, 0, -8.5, "vtune")
-    sheet.label(METAL2, -width, -8.5, "vvb")
-    sheet.label(METAL2, width, -8.5, "vvb")
-    sheet.label(METAL1, -width + 10.0, -8.3, "vss")
+    vvb = bases[0] - reach
+    middle = snap(sum(tank) / 2)
+    sheet.label(TOPMETAL1, middle, top - 0.5, "tp")
+    sheet.label(TOPMETAL1, -middle, top - 0.5, "tn")
+    sheet.label(METAL3, 0, rail[0] + 0.3, "vtune")
+    sheet.label(METAL2, vvb, rail[0] + 0.3, "vvb")
+    sheet.label(METAL2, -vvb, rail[0] + 0.3, "vvb")
+    sheet.label(METAL1, -6.0, sum(rail) / 2, "vss")
 
 
 # -----------------------------------------------------------------------------
@@ -374,263 +408,357 @@ def draw_varactor(sheet):
 
 def draw_bank(sheet):
     UNITS      = [1, 2, 4, 8]            # cap_cmim units a side, bits 0 to 3
-    SWITCH_W   = [8.5, 17.7, 36.3, 73.5]
-    SWITCH_NG  = [5, 9, 17, 33]
-    GATE_CAP   = [4.5, 6.2, 8.7, 12.2]
-    UNIT       = 1.7
+    SWITCH_W   = [4.0, 8.2, 16.9, 34.2]
+    SWITCH_NG  = [3, 5, 9, 19]
+    GATE_CAP   = [3.1, 4.3, 5.9, 8.4]
+    UNIT       = 1.14                    # MIM minimum width (Mim.a)
+    UNIT_L     = 1.145                   # MIM.f wants 1.30 um2, 0.4 % over
     R_PLATE    = 12
     R_TOP      = 3.4
     R_BOTTOM   = 120
     R_FEED     = 150
+    SEGMENT    = 30                      # rbot and feed drawn as series segments
     PULL_W     = 1
 
-    # Columns (|x| in um, axis at 0)
-    BUS        = (1.2, 2.4)              # plate bus over the gate ring
-    MIM_X      = 2.5
-    SPINE      = (2.44, 6.3)             # tp and tn on TopMetal1
-    HEAD       = (5.3, 6.0)              # plate resistor to Metal5
-    PLATE_X    = 6.4                     # plate resistor, inner end
-    TRACK_X    = 19.5                    # bias tracks, 0.8 apart
-    FLANK_X    = 23.1                    # long resistors, 1.5 apart
-    GROUP_X    = (13.2, 5.4)             # pull-down groups, bits 0/2 and 1/3
+    PSD        = (14, 0)
+    SALBLOCK   = (28, 0)
+    EXTBLOCK   = (111, 0)
+
+    # Tank rows, bit 0 at the bottom, fingers along y
+    ROW_GAP    = 1.35                    # active to active
+    EXIT       = (0.25, 1.05)            # plate exit pad, from the switch end
+    BAR        = 0.29                    # plate bar over the strip ends
+    BAR_METALS = [(METAL2,)] + [(METAL2, METAL3)] * 3
+    GATE_X     = [0.21, -0.21, 0.63, -0.63]
+    GATE_OUT   = {2: (7.0, 1), 3: (-7.0, 1)}    # track x, row below the jog
+    BLOCKS     = [(1, 1), (2, 1), (4, 1), (4, 2)]   # unit columns and rows
+    LIFT       = [-0.5, 0.3, 0.0, 0.3]   # unit blocks off their rows, plates apart
+    PITCH      = 1.745                   # units of one bit
+    PAD_X      = (-9.45, -5.45)          # port landing on the top row's plate
+
+    # Plate resistors under the tank, bit 0 innermost
+    FIELD_X    = 2.3
+    FIELD_Y    = -14.2
+    RES_PITCH  = 0.8
+    GROUP      = [[0], [1, 2], [3, 4, 5, 6], list(range(7, 15))]
+    PLATE_DROP = [-2.3, -5.2, -6.3, -10.7]
+    PLATE_LAND = [-2.3, -3.9, -6.3, -10.7]
+    BIAS_DROP  = [-2.3, -3.5, -5.9, -7.9]
+
+    # Hub: pull-down cells over the lines
+    CELL_X     = [-14.2, -10.6, 10.6, 14.2]
+    CELL_Y     = -21.2
+    LINE_Y     = -22.6
+    LINES      = [("bias", 0), ("bias", 1), ("bias", 2), ("bias", 3), "vsw",
+                  ("gate", 0), ("gate", 1), ("gate", 2), ("gate", 3), "vss"]
+    VSS_X      = 13.0
+
+    # Divider and feed segments, then the gate caps over them
+    LONG_X     = -14.0
+    LONG_Y     = -60.93
+    CAP_AT     = [(2.7, -46.1), (-7.0, -46.1), (4.6, -31.8), (-13.0, -31.8)]   # MIM left, top
+    ISLAND_X   = [3.6, -3.6, 5.5, -5.5]
+    CAP_TIE    = [(5.4, 6.0), (-6.0, -5.4)]
 
     def um(value):
         return f"{value:g}u"
 
-    unit   = sheet.pcell("cmim", w=um(UNIT), l=um(UNIT))
-    plate  = sheet.pcell("rppd", w="0.5u", l=um(R_PLATE))
-    top    = sheet.pcell("rppd", w="0.5u", l=um(R_TOP))
-    bottom = sheet.pcell("rppd", w="0.5u", l=um(R_BOTTOM))
-    feed   = sheet.pcell("rppd", w="0.5u", l=um(R_FEED))
-    pull   = sheet.pcell("nmos", w=um(PULL_W), l="0.13u", ng=1)
-    tie    = sheet.pcell("ptap1", w="3.2u", l="1u")
+    line_y = {key: LINE_Y - 0.8 * index for index, key in enumerate(LINES)}
+    span = {}
 
-    # Rails and hub, bottom up
-    VDB_Y, VSS_Y, VSW_Y = 0.3, 1.3, 2.3
-    bias_y  = [3.2 + 0.8 * bit for bit in range(4)]
-    gate_y  = [6.4 + 0.8 * bit for bit in range(4)]
-    track_x = [TRACK_X + 0.8 * bit for bit in range(4)]
-    side    = [-1, -1, 1, 1]                     # bits 0 and 1 bias left
+    def reach(key, *xs):
+        low, high = span.get(key, (min(xs), max(xs)))
+        span[key] = (min(low, *xs), max(high, *xs))
 
-    # Gate tracks run down the axis over the lower switches' channels, where
-    # both plates lie under them alike. Bit 0's track steps from the axis to
-    # 0.6 um below bit 1, so that bits 2 and 3 are crossed at mirrored places.
-    gate_x  = [0.6, -0.6, 0.0, 1.35]
-    tie_x   = (-1.35, 1.35)
-
-    span = {}                                    # hub line: x extent
-
-    def reach(net, *xs):
-        low, high = span.get(net, (min(xs), max(xs)))
-        span[net] = (min(low, *xs), max(high, *xs))
-
-    def drop(x, y_from, y_to, net_y, width=0.3):
-        """Metal3 drop with a Via2 landing on a hub line."""
-        sheet.box(METAL3, x - width / 2, y_to, x + width / 2, y_from)
-        if net_y is not None:
-            sheet.tower(x - 0.2, net_y - 0.2, x + 0.2, net_y + 0.2, 2, 3)
-
-    # ---- Feed and divider resistors at the flanks ---------------------------
-    strap = {}
-    for bit in range(4):
-        s = side[bit]
-        for cell, length, net_y, column, net in (
-                (feed, R_FEED, bias_y[bit], bit % 2, "vdb"),
-                (bottom, R_BOTTOM, gate_y[bit], 2 + bit % 2, "vss")):
-            x = s * (FLANK_X + 1.5 * column)
-            sheet.place(cell, x - 0.25, net_y + 0.28)
-            sheet.tower(x - 0.2, net_y - 0.2, x + 0.2, net_y + 0.2, 1, 2)
-            reach(("bias" if net == "vdb" else "gate", bit), x)
-            head = net_y + 0.56 + length
-            sheet.tower(x - 0.2, head - 0.2, x + 0.2, head + 0.2, 1, 2)
-            strap.setdefault((net, s), []).append((x, head))
-
-    height = 0
-    for (net, s), heads in strap.items():
-        y = max(head for _, head in heads) + 0.8
-        for x, head in heads:
-            sheet.box(METAL2, x - 0.2, head, x + 0.2, y)
-        xs = [x for x, _ in heads]
-        sheet.box(METAL2, min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
-        x = s * (FLANK_X + (1.5 if net == "vdb" else 4.5))
+    def riser(x, y_from, key):
+        """Metal3 from y_from to a hub line, landed with Via2."""
+        y = line_y[key]
+        sheet.box(METAL3, x - 0.15, min(y, y_from), x + 0.15, max(y, y_from))
         sheet.tower(x - 0.2, y - 0.2, x + 0.2, y + 0.2, 2, 3)
-        if net == "vdb":
-            drop(x, y, VDB_Y - 0.2, VDB_Y, width=0.4)
-        else:
-            drop(x, y, 0, VSS_Y, width=0.4)
-        height = max(height, y + 0.5)
-    height = snap(height)
-    vdb_x, vss_x = FLANK_X + 1.5, FLANK_X + 4.5
+        reach(key, x)
 
-    # ---- Bank bands, bit 0 at the top ---------------------------------------
+    def fillers(axes, y, length):
+        """Merged implant and blocks over a row of equal resistors."""
+        low, high = min(axes), max(axes)
+        sheet.box(SALBLOCK, low - 0.45, y, high + 0.45, y + length)
+        sheet.box(PSD, low - 0.43, y - 0.61, high + 0.43, y + length + 0.61)
+        sheet.box(EXTBLOCK, low - 0.45, y - 0.61, high + 0.45, y + length + 0.61)
+
     switches = [sheet.pcell("nmos", w=um(SWITCH_W[bit]), l="0.13u", ng=SWITCH_NG[bit])
                 for bit in range(4)]
     actives = [cell.dbbox_per_layer(sheet.layer(ACTIV)) for cell in switches]
-    margin = [max(0, snap((3.0 * UNITS[bit] + 1.4 - box.width() - 3.25) / 2))
-              for bit, box in enumerate(actives)]
-    y = height - sum(0.75 + box.width() + 2.5 + 2 * extra for box, extra in zip(actives, margin))
-    spine_bottom = None
-    bottom_y = {}
-    for bit in (3, 2, 1, 0):
-        cell, active = switches[bit], actives[bit]
-        length, finger = active.width(), active.height()
-        y0 = y + 0.75 + margin[bit]
-        y1 = y0 + length
-        shift = snap(finger / 2)
-        left, right = shift - finger, shift
+    half = [snap(box.width() / 2) for box in actives]
+    finger = [snap(box.height()) for box in actives]
+    base = [0.0]
+    for bit in range(3):
+        base.append(snap(base[bit] + finger[bit] + ROW_GAP))
+    middle = [snap(base[bit] + finger[bit] / 2) for bit in range(4)]
+    jog_y = [snap((middle[row] + middle[row + 1]) / 2) for row in range(3)]
 
-        # switch, fingers across the axis, source strips left, drain right
-        sheet.place(cell, shift, y0, rotation=1)
-        strips = sorted(shape.dbox.center().x for shape in cell.shapes(sheet.layer(METAL1)).each()
-                        if abs(shape.dbox.height() - finger) < 0.01)
-        for k, strip in enumerate(strips):
-            yc = y0 + strip
-            if k % 2 == 0:
-                sheet.box(METAL1, -BUS[1], yc - 0.08, left, yc + 0.08)
-                sheet.tower(-BUS[1], yc - 0.15, -BUS[0], yc + 0.15, 1, 2)
-            else:
-                sheet.box(METAL1, right, yc - 0.08, BUS[1], yc + 0.08)
-                sheet.tower(BUS[0], yc - 0.15, BUS[1], yc + 0.15, 1, 2)
-        for s in (-1, 1):
-            sheet.box(METAL2, s * BUS[0], y0, s * BUS[1], y1)
-            sheet.tower(s * (BUS[1] - 0.7), y0, s * BUS[1], y1, 2, 5)
-
-        # gate ring, strapped at both ends so that the end strips match
-        sheet.box(GATPOLY, left - 0.43, y0 - 0.57, left - 0.13, y1 + 0.57)
-        sheet.box(GATPOLY, right + 0.13, y0 - 0.57, right + 0.43, y1 + 0.57)
-        for y_cont, y_strap in ((y0 - 0.5, y0 - 0.55), (y1 + 0.34, y1 + 0.29)):
-            sheet.box(CONT, left - 0.36, y_cont, left - 0.2, y_cont + 0.16)
-            sheet.box(CONT, right + 0.2, y_cont, right + 0.36, y_cont + 0.16)
-            sheet.box(METAL1, left - 0.41, y_strap, right + 0.41, y_strap + 0.26)
-        x = gate_x[bit]
-        if bit == 0:
-            x, y_step = 0.0, bottom_y[1] - 0.3
-            drop(x, y0 - 0.5, y_step, None)
-            sheet.box(METAL3, -0.15, y_step - 0.15, gate_x[0] + 0.15, y_step + 0.15)
-        sheet.tower(x - 0.2, y0 - 0.7, x + 0.2, y0 - 0.3, 1, 3)
-        drop(gate_x[bit], y0 - 0.5 if bit else y_step, gate_y[bit] - 0.2, gate_y[bit])
-        reach(("gate", bit), gate_x[bit])
-        bottom_y[bit] = y
-
-        # body tie above the switch
-        sheet.place(tie, -1.6, y1 + 1.0)
-        for x in tie_x:
-            sheet.tower(x - 0.2, y1 + 1.3, x + 0.2, y1 + 1.7, 1, 4)
-        sheet.box(METAL4, tie_x[0] - 0.2, y1 + 1.3, tie_x[1] + 0.2, y1 + 1.7)
-        tie_top = y1 + 1.7
-
-        # units, plate resistors and plates, left then mirrored
-        count = UNITS[bit]
-        middle = snap((y0 + y1) / 2)
-        rows = [middle + 3.0 * (k - (count - 1) / 2) for k in range(count)]
-        if spine_bottom is None:
-            spine_bottom = rows[0] - UNIT / 2 - 0.3
-        outer = PLATE_X + R_PLATE
-        for s in (-1, 1):
-            for yc in rows:
-                sheet.place(unit, -MIM_X - UNIT if s < 0 else MIM_X, yc - UNIT / 2)
-                sheet.place(plate, s * PLATE_X, yc - 0.25, rotation=1, mirror=s > 0)
-                sheet.box(METAL1, s * (PLATE_X + 0.13), yc - 0.3, s * HEAD[0], yc + 0.3)
-                sheet.tower(s * HEAD[1], yc - 0.3, s * HEAD[0], yc + 0.3, 1, 5)
-                sheet.tower(s * (outer + 0.43), yc - 0.23, s * (outer + 0.13), yc + 0.23, 1, 2)
-            sheet.box(METAL5, s * (HEAD[1] + 0.1), min(y0 - 0.1, rows[0] - 1.8),
-                      s * BUS[0], max(y1 + 0.1, rows[-1] + 1.8))
-
-            # bias bar and track down to the hub
-            sheet.box(METAL2, s * (outer + 0.53), rows[0] - 0.3, s * (outer + 0.03), rows[-1] + 0.3)
-            x = s * track_x[bit]
-            sheet.box(METAL2, x, rows[0] - 0.2, s * (outer + 0.03), rows[0] + 0.2)
-            sheet.tower(x - 0.2, rows[0] - 0.2, x + 0.2, rows[0] + 0.2, 2, 3)
-            drop(x, rows[0], bias_y[bit] - 0.2, bias_y[bit], width=0.4)
-            reach(("bias", bit), x)
-        y = y1 + 2.5 + margin[bit]
-
-    # tank nodes on TopMetal1
-    for s in (-1, 1):
-        sheet.box(TOPMETAL1, s * SPINE[1], spine_bottom, s * SPINE[0], height)
-
-    # ---- Gate caps on the axis, bit 3 at the bottom -------------------------
-    y = 15.0
-    for bit in (3, 2, 1, 0):
-        size = GATE_CAP[bit]
-        cap = sheet.pcell("cmim", w=um(size), l=um(size))
-        half = snap(size / 2)
-        sheet.place(cap, -half, y)
-        sheet.box(TOPMETAL1, -half - 0.06, y - 0.06, half + 0.06, y + size + 0.06)
-
-        # top plate out to an island, then down to the gate track
-        x, yv = -half - 1.6, y + 1.02
-        sheet.box(TOPMETAL1, x - 0.82, y + 0.2, -half, y + 1.84)
-        sheet.box(TOPVIA1, x - 0.21, yv - 0.21, x + 0.21, yv + 0.21)
-        sheet.tower(x - 0.31, yv - 0.31, x + 0.31, yv + 0.31, 2, 5)
-        sheet.box(METAL2, min(x, gate_x[bit]) - 0.2, yv - 0.2, max(x, gate_x[bit]) + 0.2, yv + 0.2)
-        sheet.tower(gate_x[bit] - 0.2, yv - 0.2, gate_x[bit] + 0.2, yv + 0.2, 2, 3)
-
-        # bottom plate to the substrate track
-        sheet.tower(-0.3, y - 0.55, 0.3, y - 0.05, 4, 5)
-        y += size + 2.0
-
-    # ---- Pull-downs and top divider resistors -------------------------------
-    row = 10.6
+    # ---- Left half: units, tp spine and plate resistors ---------------------
+    unit = sheet.pcell("cmim", w=um(UNIT), l=um(UNIT_L))
+    spine = []
+    plate_bottom = []
     for bit in range(4):
-        s, offset = side[bit], GROUP_X[bit % 2]
+        columns, rows = BLOCKS[bit]
+        edge = half[bit] + EXIT[1]
+        sheet.tower(-edge, base[bit], -(half[bit] + EXIT[0]), base[bit] + finger[bit], 2, 5)
+        bottom = snap(middle[bit] - ((rows - 1) * PITCH + UNIT_L) / 2 + LIFT[bit])
+        for column in range(columns):
+            for row in range(rows):
+                sheet.place(unit, -edge - UNIT - PITCH * column, bottom + PITCH * row)
+        left = -edge - UNIT - PITCH * (columns - 1)
+        top = bottom + PITCH * (rows - 1) + UNIT_L
+        spine.append((left - 0.12, bottom - 0.12, -edge + 0.12, top + 0.12))
+        plate_bottom.append(bottom - 0.6)
+    top_edge = snap(spine[3][3] + 0.48)
+
+    # tp spine
+    # One stepped plate covers the units. Each step stays 0.45 um off its
+    # switch, where both plates run under it.
+    for box in spine:
+        sheet.box(TOPMETAL1, *box)
+    outer = spine[2][0]
+    for bit in range(4):
+        low = base[bit] - ROW_GAP / 2 if bit else spine[0][1]
+        high = base[bit] + finger[bit] + ROW_GAP / 2
+        sheet.box(TOPMETAL1, outer, low, -(half[bit] + 0.45), high)
+    sheet.box(TOPMETAL1, spine[3][0], spine[3][3] - 0.5, -(half[3] + 0.45), top_edge)
+
+    # plate drops on Metal2 to the resistor heads
+    field_top = FIELD_Y + R_PLATE + 0.28
+    for bit in range(4):
+        x = PLATE_DROP[bit]
+        if bit == 0:
+            y = snap(plate_bottom[0] - 0.5)
+            sheet.box(METAL5, x - 0.2, y, x + 0.2, plate_bottom[0] + 0.1)
+        else:
+            y = snap(plate_bottom[bit] + 0.25)
+        sheet.tower(x - 0.2, y - 0.2, x + 0.2, y + 0.2, 2, 5)
+        sheet.box(METAL2, x - 0.1, field_top - 0.145, x + 0.1, y)
+        land = PLATE_LAND[bit]
+        sheet.box(METAL2, min(x, land) - 0.1, field_top - 0.145, max(x, land) + 0.1, field_top + 0.145)
+        sheet.box(VIA1, land - 0.095, field_top - 0.095, land + 0.095, field_top + 0.095)
+
+    # plate resistors, one a unit, heads joined per bit
+    plate = sheet.pcell("rppd", w="0.5u", l=um(R_PLATE))
+    axes = [-(FIELD_X + RES_PITCH * k) for k in range(sum(UNITS))]
+    for x in axes:
+        sheet.place(plate, x - 0.25, FIELD_Y)
+    fillers(axes, FIELD_Y, R_PLATE)
+    for bit in range(4):
+        xs = [axes[k] for k in GROUP[bit]]
+        sheet.box(METAL1, min(xs) - 0.23, FIELD_Y - 0.43, max(xs) + 0.23, FIELD_Y - 0.13)
+        sheet.box(METAL1, min(xs) - 0.23, field_top - 0.15, max(xs) + 0.23, field_top + 0.15)
+        x, y = BIAS_DROP[bit], FIELD_Y - 0.28
+        sheet.tower(x - 0.2, y - 0.2, x + 0.2, y + 0.2, 1, 3)
+        riser(x, y, ("bias", bit))
+        reach(("bias", bit), -x)
+
+    sheet.mirror()
+
+    # ---- Switches across the axis -------------------------------------------
+    # Each switch lies along x with its fingers across the axis. Plate p takes
+    # the even strips from a bar over their upper ends and leaves left, plate
+    # n the odd strips from a bar over their lower ends and leaves right, so
+    # that the two plates are alike turned by 180 degrees.
+    for bit in range(4):
+        cell, a, f, y0 = switches[bit], half[bit], finger[bit], base[bit]
+        sheet.place(cell, -a, y0)
+        strips = sorted(shape.dbox.center().x for shape in cell.shapes(sheet.layer(METAL1)).each()
+                        if abs(shape.dbox.height() - f) < 0.01)
+        for k, strip in enumerate(strips):
+            x = snap(strip - a)
+            y = y0 + f - BAR if k % 2 == 0 else y0
+            sheet.box(METAL1, x - 0.105, y, x + 0.105, y + BAR)
+            sheet.box(VIA1, x - 0.095, y + 0.05, x + 0.095, y + 0.24)
+
+        # plate bars, kept narrow and short against p to n coupling
+        # Each bar stops at the last strip of its own plate. Bit 0's bars are
+        # on Metal2 alone: they span two fingers, and Metal3 only added coupling.
+        p_end = snap(strips[-2] - a) + 0.105
+        n_end = snap(strips[1] - a) - 0.105
+        for pair in BAR_METALS[bit]:
+            sheet.box(pair, -a - EXIT[0], y0 + f - BAR, p_end, y0 + f)
+            sheet.box(pair, n_end, y0, a + EXIT[0], y0 + BAR)
+        if METAL3 in BAR_METALS[bit]:
+            sheet.cuts(VIA2, -a + 0.1, y0 + f - BAR, p_end - 0.05, y0 + f, 0.19, 0.22)
+            sheet.cuts(VIA2, n_end + 0.05, y0, a - 0.1, y0 + BAR, 0.19, 0.22)
+        sheet.tower(a + EXIT[0], y0, a + EXIT[1], y0 + f, 2, 5)
+
+        # gate ring and its contact below the switch
+        for x1, y1, x2, y2 in ((-a - 0.43, y0 + f + 0.13, a + 0.43, y0 + f + 0.43),
+                               (-a - 0.43, y0 - 0.43, a + 0.43, y0 - 0.13),
+                               (-a - 0.43, y0 - 0.43, -a - 0.13, y0 + f + 0.43),
+                               (a + 0.13, y0 - 0.43, a + 0.43, y0 + f + 0.43)):
+            sheet.box(GATPOLY, x1, y1, x2, y2)
+        x = GATE_X[bit]
+        sheet.box(GATPOLY, x - 0.15, y0 - 0.48, x + 0.15, y0 - 0.13)
+        sheet.box(CONT, x - 0.08, y0 - 0.41, x + 0.08, y0 - 0.25)
+        sheet.box(METAL1, x - 0.105, y0 - 1.05, x + 0.105, y0 - 0.20)
+        for pair in (METAL2, METAL3):
+            sheet.box(pair, x - 0.15, y0 - 1.1, x + 0.15, y0 - 0.6)
+        for pair in (VIA1, VIA2, VIA3):
+            sheet.box(pair, x - 0.095, y0 - 1.0, x + 0.095, y0 - 0.81)
+
+        # gate track down the axis to its hub line
+        # Bits 2 and 3 leave the axis between the rows of bits 1 and 2 and run
+        # down outside the lower units, which keeps their gates off bit 0.
+        y = line_y[("gate", bit)]
+        if bit in GATE_OUT:
+            side, row = GATE_OUT[bit]
+            jog = jog_y[row]
+            sheet.box(METAL4, x - 0.1, min(jog - 0.1, y0 - 1.05), x + 0.1, max(jog + 0.1, y0 - 0.76))
+            sheet.box(METAL4, min(x, side) - 0.1, jog - 0.1, max(x, side) + 0.1, jog + 0.1)
+            sheet.box(METAL4, side - 0.1, y, side + 0.1, jog + 0.1)
+            sheet.tower(side - 0.1, y - 0.36, side + 0.1, y + 0.36, 2, 4)
+            reach(("gate", bit), side)
+        else:
+            sheet.box(METAL4, x - 0.1, y, x + 0.1, y0 - 0.76)
+        sheet.tower(x - 0.1, y - 0.36, x + 0.1, y + 0.36, 2, 4)
+        reach(("gate", bit), x)
+
+    # substrate tie under the switches
+    sheet.place(sheet.pcell("ptap1", w="2u", l="1u"), -1.0, -2.6)
+
+    # ---- Pull-down cells ----------------------------------------------------
+    # The outer cells mirror the inner ones, so that rtop lies outwards.
+    pull = sheet.pcell("nmos", w=um(PULL_W), l="0.13u", ng=1)
+    upper = sheet.pcell("rppd", w="0.5u", l=um(R_TOP))
+    y = CELL_Y
+    long_top = LONG_Y + SEGMENT + 0.28
+    bottom_edge = snap(LONG_Y - 0.28 - 1.1)
+    for bit in range(4):
+        x0 = CELL_X[bit]
+        d = 1 if x0 < 0 else -1
 
         def at(u):
-            return s * (offset - u)
+            return snap(x0 + d * u)
 
-        sheet.place(pull, at(0), row, rotation=2 if s > 0 else 0, mirror=s > 0)
-        for u1, u2, jog1, jog2, u_drop, net_y in (
-                (0.0, 0.3, -1.0, 0.25, -0.8, bias_y[bit]),
-                (0.51, 0.81, 0.56, 1.8, 1.6, VSW_Y)):
-            sheet.box(METAL1, at(u1), row - 0.75, at(u2), row)
-            sheet.tower(at(u1), row - 0.7, at(u2), row - 0.3, 1, 2)
-            sheet.box(METAL2, at(jog1), row - 0.7, at(jog2), row - 0.3)
-            sheet.tower(at(u_drop - 0.2), row - 0.7, at(u_drop + 0.2), row - 0.3, 2, 3)
-            drop(at(u_drop), row - 0.5, net_y - 0.2, net_y)
-        reach(("bias", bit), at(-0.8))
-        reach("vsw", at(1.6))
+        if d > 0:
+            sheet.place(pull, x0, y)
+        else:
+            sheet.place(pull, x0, y, rotation=2, mirror=True)
 
-        sheet.box(GATPOLY, at(0.255), row + 1.1, at(0.555), row + 1.5)
-        sheet.box(CONT, at(0.325), row + 1.27, at(0.485), row + 1.43)
-        sheet.box(METAL1, at(0.275), row + 1.22, at(0.535), row + 1.86)
-        sheet.tower(at(0.205), row + 1.42, at(0.605), row + 1.82, 1, 3)
-        drop(at(0.405), row + 1.62, gate_y[bit] - 0.2, gate_y[bit])
-        reach(("gate", bit), at(0.405))
+        # gate pad, joined to rtop
+        sheet.box(GATPOLY, at(0.255), y + 1.1, at(0.555), y + 1.5)
+        sheet.box(CONT, at(0.325), y + 1.27, at(0.485), y + 1.43)
+        sheet.box(METAL1, at(0.275), y + 1.22, at(0.535), y + 1.86)
+        sheet.tower(at(0.205), y + 1.42, at(0.605), y + 1.82, 1, 3)
+        sheet.box(METAL1, at(-1.18), y + 1.56, at(0.535), y + 1.86)
+        riser(at(0.405), y + 1.62, ("gate", bit))
+        sheet.place(upper, min(at(-1.2), at(-0.7)), y + 1.99)
 
-        yc = row + 2.8
-        sheet.place(top, at(-1.8), yc - 0.25, rotation=1, mirror=s > 0)
-        sheet.tower(at(-1.72), yc - 0.2, at(-1.32), yc + 0.2, 1, 3)
-        drop(at(-1.52), yc, gate_y[bit] - 0.2, gate_y[bit])
-        reach(("gate", bit), at(-1.52))
-        sheet.tower(at(-5.68), yc - 0.2, at(-5.28), yc + 0.2, 1, 3)
-        drop(at(-5.48), yc, 0, None)
-        sheet.label(METAL3, at(-5.48), 0.2, f"b{bit}")
+        # rtop to the code pin at the lower edge
+        sheet.tower(at(-1.15), y + 5.47, at(-0.75), y + 5.87, 1, 3)
+        sheet.box(METAL3, at(-1.1), bottom_edge, at(-0.8), y + 5.67)
+        sheet.label(METAL3, at(-0.95), bottom_edge + 0.2, f"b{bit}")
 
-    # ---- Hub lines and rails ------------------------------------------------
+        # drain to bias, source to vsw
+        for u1, u2, jog1, jog2, u_riser, key in ((0.0, 0.3, -0.5, 0.3, -0.3, ("bias", bit)),
+                                                 (0.51, 0.81, 0.51, 1.4, 1.2, "vsw")):
+            sheet.box(METAL1, at(u1), y - 0.75, at(u2), y)
+            sheet.tower(at(u1), y - 0.7, at(u2), y - 0.3, 1, 2)
+            sheet.box(METAL2, at(jog1), y - 0.7, at(jog2), y - 0.3)
+            sheet.tower(at(u_riser - 0.2), y - 0.7, at(u_riser + 0.2), y - 0.3, 2, 3)
+            riser(at(u_riser), y - 0.5, key)
+        if bit == 0:
+            x = at(1.2)
+            sheet.box(METAL3, x - 0.15, bottom_edge, x + 0.15, line_y["vsw"])
+            sheet.label(METAL3, x, bottom_edge + 0.2, "vsw")
+
+    # ---- Divider and feed segments ------------------------------------------
+    # Per bit: rbot in four segments from gate to vss, then the feed in five
+    # from bias to vdb, joined by Metal1 at alternate ends.
+    divider, feed = R_BOTTOM // SEGMENT, R_FEED // SEGMENT
+    segment = sheet.pcell("rppd", w="0.5u", l=um(SEGMENT))
+    columns = [LONG_X + RES_PITCH * c for c in range(4 * (divider + feed))]
+    for x in columns:
+        sheet.place(segment, x - 0.25, LONG_Y)
+    fillers(columns, LONG_Y, SEGMENT)
+    long_bottom = LONG_Y - 0.28
+
+    def chain(xs):
+        """Segments joined at alternate ends; the free end of the last."""
+        for k in range(len(xs) - 1):
+            y = long_bottom if k % 2 == 0 else long_top
+            sheet.box(METAL1, xs[k] - 0.23, y - 0.15, xs[k + 1] + 0.23, y + 0.15)
+        return long_top if len(xs) % 2 == 0 else long_bottom
+
+    def stub(x, key):
+        y = line_y[key]
+        sheet.box(METAL1, x - 0.15, long_top - 0.15, x + 0.15, y + 0.2)
+        sheet.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        reach(key, x)
+
     for bit in range(4):
-        for net, net_y in (("bias", bias_y[bit]), ("gate", gate_y[bit])):
-            low, high = span[(net, bit)]
-            sheet.box(METAL2, low - 0.2, net_y - 0.2, high + 0.2, net_y + 0.2)
-    low, high = span["vsw"]
-    sheet.box(METAL2, min(low, -3.0) - 0.2, VSW_Y - 0.3, high + 0.2, VSW_Y + 0.3)
-    sheet.box(METAL2, -vdb_x - 0.2, VDB_Y - 0.3, vdb_x + 0.2, VDB_Y + 0.3)
-    sheet.box(METAL2, -vss_x - 0.2, VSS_Y - 0.3, vss_x + 0.2, VSS_Y + 0.3)
-    sheet.tower(-3.2, VSW_Y - 0.3, -2.8, VSW_Y + 0.3, 2, 3)
-    drop(-3.0, VSW_Y, 0, None)
+        xs = columns[(divider + feed) * bit:(divider + feed) * (bit + 1)]
+        stub(xs[0], ("gate", bit))
+        if chain(xs[:divider]) == long_top:
+            stub(xs[divider - 1], "vss")
+        stub(xs[divider], ("bias", bit))
+        if chain(xs[divider:]) == long_bottom:
+            x = xs[-1]
+            sheet.box(VIA1, x - 0.095, long_bottom - 0.095, x + 0.095, long_bottom + 0.095)
 
-    # substrate track on the axis, from the vss rail to the top body tie
-    sheet.place(tie, -1.6, row)
-    sheet.tower(tie_x[0] - 0.2, row + 0.3, tie_x[0] + 0.2, row + 0.7, 1, 4)
-    sheet.box(METAL4, tie_x[0] - 0.2, row + 0.3, 0.3, row + 0.7)
-    sheet.tower(-0.3, VSS_Y - 0.3, 0.3, VSS_Y + 0.3, 2, 4)
-    sheet.box(METAL4, -0.3, VSS_Y - 0.3, 0.3, tie_top)
+    # vdb and vss rails along the lower edge
+    sheet.box(METAL2, columns[0] - 0.3, long_bottom - 0.15, columns[-1] + 0.3, long_bottom + 0.15)
+    sheet.box(METAL2, -16.0, bottom_edge, 16.0, bottom_edge + 0.6)
+    sheet.box(METAL3, VSS_X - 0.15, bottom_edge, VSS_X + 0.15, line_y["vss"])
+    sheet.tower(VSS_X - 0.2, line_y["vss"] - 0.2, VSS_X + 0.2, line_y["vss"] + 0.2, 2, 3)
+    sheet.tower(VSS_X - 0.2, bottom_edge + 0.1, VSS_X + 0.2, bottom_edge + 0.5, 2, 3)
+    reach("vss", VSS_X)
 
-    # ---- Ports ---------------------------------------------------------------
-    sheet.label(TOPMETAL1, -sum(SPINE) / 2, height - 0.5, "tp")
-    sheet.label(TOPMETAL1, sum(SPINE) / 2, height - 0.5, "tn")
-    sheet.label(METAL3, -3.0, 0.2, "vsw")
-    sheet.label(METAL3, -vss_x, 0.2, "vss")
-    sheet.label(METAL2, -vdb_x + 2.0, VDB_Y, "vdb")
+    # hub ties on the vss line
+    tie = sheet.pcell("ptap1", w="1u", l="1u")
+    for x in (-15.5, 15.5):
+        sheet.place(tie, x - 0.5, line_y["vss"] - 1.4)
+        sheet.box(METAL1, x - 0.2, line_y["vss"] - 0.6, x + 0.2, line_y["vss"] + 0.2)
+        sheet.tower(x - 0.2, line_y["vss"] - 0.2, x + 0.2, line_y["vss"] + 0.2, 1, 2)
+        reach("vss", x)
+
+    # ---- Gate caps over the segments ----------------------------------------
+    # Each top plate reaches an island above it, and Metal4 runs to the axis
+    # and up to the gate line under the gate track of the same bit.
+    plates = []
+    for bit in range(4):
+        size = GATE_CAP[bit]
+        left, top = CAP_AT[bit]
+        sheet.place(sheet.pcell("cmim", w=um(size), l=um(size)), left, top - size)
+        sheet.box(TOPMETAL1, left - 0.06, top - size - 0.06, left + size + 0.06, top + 0.06)
+        plates.append((left - 0.6, top - size - 0.6, left + size + 0.6, top + 0.6))
+        x, yv = ISLAND_X[bit], top + 1.4
+        sheet.box(TOPMETAL1, x - 0.82, top - 0.6, x + 0.82, yv + 0.82)
+        sheet.box(TOPVIA1, x - 0.21, yv - 0.21, x + 0.21, yv + 0.21)
+        sheet.tower(x - 0.31, yv - 0.31, x + 0.31, yv + 0.31, 4, 5)
+        g = GATE_X[bit]
+        sheet.box(METAL4, min(x, g) - 0.1, yv - 0.1, max(x, g) + 0.1, yv + 0.1)
+        sheet.box(METAL4, g - 0.1, yv - 0.1, g + 0.1, line_y[("gate", bit)])
+
+    # bottom plates joined and tied to the vss rail
+    # The joins stop 1 um short of the axis side, clear of the lower islands.
+    for high, low in ((plates[2], plates[0]), (plates[3], plates[1])):
+        x1, x2 = max(high[0], low[0]), min(high[2], low[2])
+        if x1 > 0:
+            x1 += 1.0
+        else:
+            x2 -= 1.0
+        sheet.box(METAL5, x1, low[3] - 0.1, x2, high[1] + 0.1)
+    for (x1, x2), plate_box in zip(CAP_TIE, plates[:2]):
+        sheet.box(METAL5, x1, bottom_edge, x2, plate_box[1] + 0.1)
+        sheet.tower(x1, bottom_edge, x2, bottom_edge + 0.6, 2, 5)
+
+    # ---- Hub lines ----------------------------------------------------------
+    for key, y in line_y.items():
+        low, high = span[key]
+        sheet.box(METAL2, low - 0.2, y - 0.2, high + 0.2, y + 0.2)
+
+    # ---- Ports --------------------------------------------------------------
+    pad = sum(PAD_X) / 2
+    sheet.label(TOPMETAL1, pad, top_edge - 0.5, "tp")
+    sheet.label(TOPMETAL1, -pad, top_edge - 0.5, "tn")
+    sheet.label(METAL3, VSS_X, bottom_edge + 0.2, "vss")
+    sheet.label(METAL2, 0.0, long_bottom, "vdb")
 
 
 # -----------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 * lh (1 - k) and the centre-tap rppd, which damps a common-mode oscillation.
 
 .subckt coil tp tn vb
-.param lside = 9.58p
+.param lside = 20.4p
 .param kc    = 0.3
 .param qc    = 15
 .param fq    = 77g

@@ -111,63 +111,52 @@ xcap_vbn       vbn            vss                 cap_cmim  w=36u  l=36u
 *------------------------------------------------------------------------------
 * Tail legs, one npn13G2 and one rppd per unit
 *------------------------------------------------------------------------------
-* Each side has six flat units on vbf, which hold the tail near 11 mA below
-* 27 C, and six rise units on vbn, which add the rise above it. The flat
-* units' 0.95 um rppd sets that floor.
+* Each side has two flat units on vbf, which hold the tail's floor below
+* 27 C, and seven rise units on vbn, which add the rise above it. The flat
+* units' 0.95 um rppd sets that floor. A third flat unit lifted the swing at
+* ff, -40 C enough to put 1.65 V on a varactor junction.
 * Every unit is on at every code. Legs switched by bank bits 2 and 3 moved
 * the core's capacitance with its current, which cancelled half of the
 * bank's small-signal span and left the large-signal band unchanged.
 * ep side
 xflat_p1       ep             vbf            fdegen_p1      vss  npn13G2  Nx=1
 xfdegen_p1     fdegen_p1      vss            vss  rppd      w=10u    l=0.95u
-xrise_p1       ep             vbn            rdegen_p1      vss  npn13G2  Nx=1
-xrdegen_p1     rdegen_p1      vss            vss  rppd      w=10u    l=0.8u
 xflat_p2       ep             vbf            fdegen_p2      vss  npn13G2  Nx=1
 xfdegen_p2     fdegen_p2      vss            vss  rppd      w=10u    l=0.95u
+xrise_p1       ep             vbn            rdegen_p1      vss  npn13G2  Nx=1
+xrdegen_p1     rdegen_p1      vss            vss  rppd      w=10u    l=0.8u
 xrise_p2       ep             vbn            rdegen_p2      vss  npn13G2  Nx=1
 xrdegen_p2     rdegen_p2      vss            vss  rppd      w=10u    l=0.8u
-xflat_p3       ep             vbf            fdegen_p3      vss  npn13G2  Nx=1
-xfdegen_p3     fdegen_p3      vss            vss  rppd      w=10u    l=0.95u
 xrise_p3       ep             vbn            rdegen_p3      vss  npn13G2  Nx=1
 xrdegen_p3     rdegen_p3      vss            vss  rppd      w=10u    l=0.8u
-xflat_p4       ep             vbf            fdegen_p4      vss  npn13G2  Nx=1
-xfdegen_p4     fdegen_p4      vss            vss  rppd      w=10u    l=0.95u
 xrise_p4       ep             vbn            rdegen_p4      vss  npn13G2  Nx=1
 xrdegen_p4     rdegen_p4      vss            vss  rppd      w=10u    l=0.8u
-xflat_p5       ep             vbf            fdegen_p5      vss  npn13G2  Nx=1
-xfdegen_p5     fdegen_p5      vss            vss  rppd      w=10u    l=0.95u
 xrise_p5       ep             vbn            rdegen_p5      vss  npn13G2  Nx=1
 xrdegen_p5     rdegen_p5      vss            vss  rppd      w=10u    l=0.8u
-xflat_p6       ep             vbf            fdegen_p6      vss  npn13G2  Nx=1
-xfdegen_p6     fdegen_p6      vss            vss  rppd      w=10u    l=0.95u
 xrise_p6       ep             vbn            rdegen_p6      vss  npn13G2  Nx=1
 xrdegen_p6     rdegen_p6      vss            vss  rppd      w=10u    l=0.8u
+xrise_p7       ep             vbn            rdegen_p7      vss  npn13G2  Nx=1
+xrdegen_p7     rdegen_p7      vss            vss  rppd      w=10u    l=0.8u
 
 * en side
 xflat_n1       en             vbf            fdegen_n1      vss  npn13G2  Nx=1
 xfdegen_n1     fdegen_n1      vss            vss  rppd      w=10u    l=0.95u
-xrise_n1       en             vbn            rdegen_n1      vss  npn13G2  Nx=1
-xrdegen_n1     rdegen_n1      vss            vss  rppd      w=10u    l=0.8u
 xflat_n2       en             vbf            fdegen_n2      vss  npn13G2  Nx=1
 xfdegen_n2     fdegen_n2      vss            vss  rppd      w=10u    l=0.95u
+xrise_n1       en             vbn            rdegen_n1      vss  npn13G2  Nx=1
+xrdegen_n1     rdegen_n1      vss            vss  rppd      w=10u    l=0.8u
 xrise_n2       en             vbn            rdegen_n2      vss  npn13G2  Nx=1
 xrdegen_n2     rdegen_n2      vss            vss  rppd      w=10u    l=0.8u
-xflat_n3       en             vbf            fdegen_n3      vss  npn13G2  Nx=1
-xfdegen_n3     fdegen_n3      vss            vss  rppd      w=10u    l=0.95u
 xrise_n3       en             vbn            rdegen_n3      vss  npn13G2  Nx=1
 xrdegen_n3     rdegen_n3      vss            vss  rppd      w=10u    l=0.8u
-xflat_n4       en             vbf            fdegen_n4      vss  npn13G2  Nx=1
-xfdegen_n4     fdegen_n4      vss            vss  rppd      w=10u    l=0.95u
 xrise_n4       en             vbn            rdegen_n4      vss  npn13G2  Nx=1
 xrdegen_n4     rdegen_n4      vss            vss  rppd      w=10u    l=0.8u
-xflat_n5       en             vbf            fdegen_n5      vss  npn13G2  Nx=1
-xfdegen_n5     fdegen_n5      vss            vss  rppd      w=10u    l=0.95u
 xrise_n5       en             vbn            rdegen_n5      vss  npn13G2  Nx=1
 xrdegen_n5     rdegen_n5      vss            vss  rppd      w=10u    l=0.8u
-xflat_n6       en             vbf            fdegen_n6      vss  npn13G2  Nx=1
-xfdegen_n6     fdegen_n6      vss            vss  rppd      w=10u    l=0.95u
 xrise_n6       en             vbn            rdegen_n6      vss  npn13G2  Nx=1
 xrdegen_n6     rdegen_n6      vss            vss  rppd      w=10u    l=0.8u
+xrise_n7       en             vbn            rdegen_n7      vss  npn13G2  Nx=1
+xrdegen_n7     rdegen_n7      vss            vss  rppd      w=10u    l=0.8u
 
 *------------------------------------------------------------------------------
 * Varactor bias
@@ -176,7 +165,7 @@ xrdegen_n6     rdegen_n6      vss            vss  rppd      w=10u    l=0.8u
 xvar           vvb            var_base       vss            vss  npn13G2  Nx=1
 xvar_ref       vbf            var_base       vss  rppd      w=0.5u  l=15.3u
 xvar_ground    var_base       vss            vss  rppd      w=0.5u  l=48.0u  b=3
-xvar_shift     var_base       vvb            vss  rppd      w=0.5u  l=7.5u  b=1
+xvar_shift     var_base       vvb            vss  rppd      w=0.5u  l=14.5u  b=1
 xvar_feed      vbf            vvb            vss  rppd      w=0.5u  l=14.3u
 xcap_vvb       vvb            vss                 cap_cmim  w=36u  l=36u
 

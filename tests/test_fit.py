@@ -14,7 +14,7 @@ from howlo.bench import BenchError
 from howlo.fit import FitError
 from howlo.measure import MeasureError
 from howlo.model import BOLTZMANN, Model
-from howlo.modelbench import loaded_q, noise_factor, read_bias, wire_capacitance
+from howlo.modelbench import loaded_q, noise_factor, read_bias
 
 CASE  = Path(__file__).parent / "cases" / "params_case.json"
 TEMPS = (-40.0, 27.0, 125.0)
@@ -327,35 +327,6 @@ def test_errors_missing_code_raises(case, drop):
 # -----------------------------------------------------------------------------
 # Model bench helpers
 # -----------------------------------------------------------------------------
-
-TANK = """\
-.subckt howlo_tank vdd vss iref vtune b0 b1 b2 b3 outp outn tp tn ep en
-xcoil   tp tn vb          coil
-cwtp    tp    vss  {tp}
-cwtn    tn    vss  {tn}
-.ends howlo_tank
-"""
-
-
-def test_wire_capacitance():
-    assert wire_capacitance(TANK.format(tp="9f", tn="9f")) == pytest.approx(9e-15, rel=1e-12, abs=0)
-    assert wire_capacitance(TANK.format(tp="8f", tn="10f")) == pytest.approx(9e-15, rel=1e-12, abs=0)
-    assert wire_capacitance(TANK.format(tp="12f", tn="6F")) == pytest.approx(9e-15, rel=1e-12, abs=0)
-    assert wire_capacitance(TANK.format(tp="9000a", tn="0.009p")) == pytest.approx(9e-15, rel=1e-12, abs=0)
-
-
-@pytest.mark.parametrize("text", [
-    TANK.replace("cwtn    tn    vss  {tn}\n", "").format(tp="9f"),
-    TANK.replace("cwtp    tp    vss  {tp}\n", "").format(tn="9f"),
-    TANK.format(tp="9f", tn="nine"),
-    TANK.format(tp="9fF", tn="9f"),
-    TANK.format(tp="9f", tn="9f").replace("howlo_tank", "other_tank"),
-    "",
-])
-def test_wire_capacitance_bad_netlist_raises(text):
-    with pytest.raises(BenchError):
-        wire_capacitance(text)
-
 
 def test_read_bias(tmp_path):
     path = tmp_path / "bias.txt"

@@ -260,3 +260,138 @@ with the bases held, which reads Cbc apart (40 fF at tt), and fits only c_s
 and f_g to the base sweep. The model then holds the macro's small-signal
 resonance within 0.008 GHz at every code and corner (model bench, first
 run of the four corners).
+
+## 24 Drawn tank that cannot resonate with its wiring
+
+The second sign-off design's cells (commit 73b914c) were traced from their GDS, and the
+series inductance of each tank branch was estimated with Grover's formula
+for a straight bar and a quasi-static microstrip formula on the kit's stack
+(howlo/wiring.py, the larger of the two, a branch loaded along its length
+at a third of its end-to-end value). With 23.3 pH on the core's port,
+46.7 pH to the varactor, 11.2 pH to the bank, 6.6 pH to the buffer and
+13.2 pH to the tail legs, each in series at the cell's port, against a coil
+of 9.58 pH a side, zact at tt, 1.62 V (cells extracted) moved as follows.
+
+| figure | without wiring | with wiring |
+|--------|----------------|-------------|
+| f_ss code 0, vtune 0.2 V to VDD - 0.2 V | 79.35 to 80.61 GHz | 72.28 to 72.52 GHz |
+| f_ss code 15, vtune 0.2 V to VDD - 0.2 V | 77.48 to 78.67 GHz | 72.00 to 72.26 GHz |
+| margin, worst code | 1.88 | 11.6 |
+| even-mode margin (cm_margin, at most 0.8) | 0.0027 | 4.44 |
+
+The core's own 23 pH in series with the rest of the tank leaves a resonance
+set mostly by the core's capacitance. The bank and the varactor behind their
+wiring move it by 0.3 GHz instead of 3.2 GHz, and the even mode would
+oscillate. The core's 54 pH emitter bus, which resonates with C2 below
+77 GHz, lies inside the extracted cell and was not in this run. The fix is
+the tank of section 4 of the datasheet at about three times the impedance,
+with cells drawn around their ports, so that no branch holds more than a
+third of the 30 pH coil.
+
+## 25 Drawn tank far below its frequency with the coil at 30 pH
+
+The first drawings of the tank at three times the impedance (core 49.0 x
+18.8 um with two Nx = 4 devices a side, varactor 56.9 x 28.0 um with four
+Nx = 6 units a side, bank 32.2 x 75.9 um with 1.4 um units) passed their own
+configurations, but the macro with them extracted and their wiring in
+series resonated far below 77 GHz (zact, tt, 1.62 V, coil 30 pH).
+
+| netlist | f_ss code 0 (GHz) | f_ss code 15 (GHz) |
+|---------|-------------------|--------------------|
+| schematic, no wiring | 74.89 to 76.39 | 70.82 to 72.08 |
+| cells extracted, no wiring | 67.58 to 68.51 | 65.34 to 66.19 |
+| cells extracted, wiring in series | 65.27 to 66.27 | 63.26 to 64.17 |
+
+The extraction adds about a quarter to the tank's capacitance (5.6 fF a unit
+on the varactor's base nets, 13.7 fF a side between the core's base and
+emitter metal, 10 fF a side on the bank's plates), and the wiring's series
+inductance another 7 %. Centring the band set on the coverage corners needed
+a coil of 19.75 pH. There the margin at code 15, ss, 1.62 V, 125 C fell to
+1.311, the varactor's branch (8.7 pH) and the tail's (7.8 pH) passed a third
+of the coil, and the core's, varactor's and bank's own wiring (2.2 to 2.4 pH)
+passed a tenth of it. The fix keeps the coil near 30 pH and scales the tank's
+blocks by about two thirds (core two Nx = 3 devices a side, C1 40 fF, C2
+80 fF, varactor units of Nx = 4 behind 8.9 um couplers, bank on 1.14 um
+units with its switches scaled alike), with the cells redrawn at those sizes.
+
+## 26 Scaled core that missed its own row
+
+The core scaled by two thirds (two Nx = 3 devices a side, C1 40 fF, C2
+80 fF) was drawn and extracted, but the core_gneg row read 1.40, 1.30 and
+1.20 mS/mA at tt, ss and ff (signoff/core.toml, at least 1.3), and the
+schematic alone gave 1.27, 1.25 and 1.03. The six emitters ran at 0.9 mA
+each at tt and 1.8 mA at ss, close to the knee current of 2.25 mA an
+emitter, where the negative conductance no longer grows with current. On the
+schematic, zact at ss, 1.62 V, 125 C gave a margin of 1.445 with Nx = 3 and
+1.628 with Nx = 4 at 0.6 GHz lower frequency, and C1 of 50 fF with C2 of
+96 fF raised it to 1.799 (coreg 1.53, 1.44 and 1.28). The core is now two
+Nx = 4 devices a side with those capacitors, and the bank went back to its
+1.4 um units, which the margin now holds (1.557 on the schematic).
+
+## 27 Band too narrow for the trim at typical
+
+With the core of entry 26, the bank on 1.4 um units and the varactor of four
+Nx = 4 units behind 8.9 um couplers, the sign-off run (coil 20.9 pH, cells
+extracted, wiring in series) missed main_tt: the trim picked code 6, whose
+band at tt ran from 76.70 to 77.56 GHz, 0.30 GHz below 77 GHz on one side
+(bandsel). A band of 0.86 GHz cannot hold 77 GHz with 0.5 GHz on both sides.
+Raising vvb by 0.1 V widened it to 1.0 GHz but still gave 0.32 GHz, with
+the code placed 0.14 GHz off centre, and cost 0.06 of margin at ss. On the
+schematic, units of Nx = 6 behind 10.9 um couplers widened each code's
+relative range 1.49 times and cost 0.13 of margin at code 15, ss, 125 C,
+which the bank's return to 1.14 um units (1.3 um2, the MIM minimum area)
+gave back (1.512 against 1.470). The varactor was redrawn with those units,
+and the bank's 1.14 um drawing came back, at the cost of the bank's span.
+
+## 28 Wiring above a third and a tenth of the re-centred coil
+
+The band set of entry 27, centred on the corners and on tt (coverage bench,
+cells extracted, wiring in series), needed a coil of 20.4 pH, not 30 pH. The
+tank holds more capacitance than the plan's scaled start because the drawn
+cells add about a quarter, the core needed eight emitters and larger
+capacitors to hold its own row (entry 26) and the varactor larger units to
+hold main_tt (entry 27). Against that coil the wiring table of the datasheet
+(section 4.1) misses in two places. The varactor's branch, reached over the
+bank by TopMetal2, is 8.65 pH, 0.42 of the coil against a third. The
+core's own wiring to its farthest base is 2.91 pH, the varactor's tank
+plate 2.19 pH and its collector strap 2.92 pH, 0.11 to 0.14 of the coil
+against a tenth. The bank's tank plate (1.78 pH) and every other branch hold,
+and every tank branch is simulated in series. A smaller tank would raise
+the coil and relax both limits, but it costs the margin and the tuning range
+that the rows need (entries 25 to 27). The misses stand in signoff/pending
+(wiring), and the wiring test is kept as a listed miss.
+
+## 29 Coverage, attempt 4: the drawable tank placed against its frontier
+
+Each lever that the frontier names was measured on a copy before it was
+built, with the cells extracted and the wiring in series unless said
+otherwise.
+
+| lever | run | result | built |
+|-------|-----|--------|-------|
+| switch gates at a regulated 1.25 V | frontier, ss, 1.62 V, 125 C | margin 1.450 to 1.501, bank Q 7.3 to 9.3, ratio at the mismatch floor 1.025 to 1.032 | no, the macro has no regulated line inside 1.32 V, which would be a block of its own |
+| less fixed capacitance | cells' own runs, second to fourth drawings | varactor base nets 5.6 fF a unit in the first drawing (Nx = 6), 3.8 in the second (Nx = 4) and 5.9 in the last (Nx = 6, 0.5 of it from the collector bands), core base to emitter metal 13.7 to 6.7 fF a side, bank bit 0 drawn Con/Coff 1.28 to 1.34 (tt) | yes |
+| tail spread in mismatch | zact, ss, 30 samples, first drawings, schematic | ideal tail legs at the nominal current: sigma of the margin 0.053 to 0.020, worst sample 1.226 to 1.368 | no, the rising line's Brokaw cell works with a few mV across its resistor, and a line with a larger PTAT voltage is a new design |
+| more tail current at 125 C | zact, ss, 30 samples, coil 26.9 pH | five to seven rising legs: margin 1.398 to 1.442, worst sample 1.289; a third flat leg added 0.017 more but put 1.647 V on a varactor at ff | seven rising legs |
+| smaller buffer follower | zact, ss and tran, schematic | Nx = 1: margin -0.008, pout at ss_cold -12.1 dBm | no |
+
+With the core of entry 26 and the varactor of entry 27, the bank holds 0.17
+of the tank at code 15, ss, 125 C and the ratio of code 0 to code 15 is
+1.021 (frontier). At the mismatch floor (1.36 nominal, which held 1.306 in
+the negres row's 30 samples) the frontier allows a bank 1.23 times larger,
+for a ratio of 1.025, against 1.097 that the corners need. That bank was not
+built because its larger step would eat main_tt's 0.025 GHz of spare. The
+coverage run (sign-off, cells extracted, wiring in series) gave the table
+below.
+
+| corner | temperature | coverage margin (GHz) | best code | ratio code 0 | ratio code 15 |
+|--------|-------------|-----------------------|-----------|--------------|---------------|
+| tt | -40 C | 0.45 | 15 | 0.970 | 0.974 |
+| tt | 125 C | -0.29 | 0 | 0.955 | 0.959 |
+| ss | -40 C | -0.67 | 0 | 0.982 | 0.986 |
+| ss | 125 C | -2.70 | 0 | 0.975 | 0.979 |
+| ff | -40 C | -2.14 | 15 | 0.955 | 0.958 |
+| ff | 125 C | -0.09 | 15 | 0.933 | 0.939 |
+
+Coverage stays out of reach, 2.70 GHz short at ss, 125 C. No lever was
+traded against negres, power or a stress row.
