@@ -260,6 +260,8 @@ are listed in the table below.
        margin at code 15, ss, 1.62 V, 125 C falls near 1.0.
      - high
      - Blocks sized by their share of the tank, not by the scale, with the
-       core near 8 devices a side and the buffer's load on the tank cut.
+       core at eight emitters a side. A smaller buffer follower was tried
+       and kept out, because it lost 2.3 dB of pout at ss_cold for no
+       margin.
      - The frontier of the datasheet (section 5.5) and the negres row in
        mismatch at every corner.

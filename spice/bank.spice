@@ -6,7 +6,7 @@
 * Q_on = 6.0, Con/Coff = 1.54 (bankfom, schematic)
 
 * Stress budget at ff, 1.98 V, -40 C, pin 1.32 V, tank 0.60 V peak per side,
-* Con/Coff = 1.56, Q_on = 13.5 (the tank now swings 0.30 to 0.38 V there)
+* Con/Coff = 1.56, Q_on = 13.5 (the tank now swings 0.37 to 0.39 V there)
 *   gate, bit on        1.32 V x 0.970     1.28 V to bulk
 *   plate, bit on       0.10 V - 0.04 V    0.06 V, gate to plate 1.22 V
 *   plate, bit off      0.55 V + 0.26 V    0.81 V, plate to gate 0.81 V

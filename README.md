@@ -7,9 +7,11 @@ npn13G2 collector-base varactors and a 4-bit binary cap_cmim trim bank with
 one differential sg13_lv switch per bit. One emitter follower a side drives
 50 ohm. Every bias comes from one 200 uA reference current, and the tail
 current rises with temperature above 27 C. Core, varactor and bank are drawn
-by one klayout.db script and simulated from their extracted netlists. The band
-for 77 GHz is picked at power-up by the trim procedure of the Python package,
-which reads the frequency at codes 0 and 15.
+compact by one klayout.db script and simulated from their extracted
+netlists, with the series inductance and resistance of every tank branch
+estimated from the drawing and put into the netlist. The band for 77 GHz is
+picked at power-up by the trim procedure of the Python package, which reads
+the frequency at codes 0 and 15.
 
 ```
                  vdd
@@ -26,39 +28,42 @@ which reads the frequency at codes 0 and 15.
 
 The figures below come from `signoff run signoff/howlo.toml` in the run of
 `.ci/run` on a clean clone on 2026-12-23. Core, varactor and bank are
-extracted from their drawn layouts (capacitance only), tail and buffer are
-schematic, and the wire loads between the cells are estimated. The model row
-holds the Python model, fitted from block runs at each corner, against the
-macro's small-signal resonance at every code, and the phase noise is a Leeson
-estimate from .noise at the operating point. The datasheet, doc/datasheet.md,
-gives every corner, the tank budget, the model, the Monte Carlo record and
-the crossings.
+extracted from their drawn layouts (capacitance only), the estimated wiring
+of every tank branch is in series, and tail and buffer are schematic. The
+model row holds the Python model, fitted from block runs at each corner,
+against the macro's small-signal resonance at every code, and the phase
+noise is a Leeson estimate from .noise at the operating point. The
+datasheet, doc/datasheet.md, gives every corner, the wiring table, the tank
+budget with its coverage frontier, the model, the Monte Carlo record and the
+crossings.
 
-| row | limit | worst figure (extracted cells) | where | status |
-|-----|-------|--------------------------------|-------|--------|
-| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.07 GHz | ff, -40 C | missed, pending |
-| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.271 | ss, 30 samples | met |
-| startup | <= 3 ns | 0.67 ns | ss | met |
-| pout per side | >= -12 dBm | -8.0 dBm | ss_cold | met |
-| vce (npn13G2) | <= 1.6 V | 1.599 V | ff | met |
-| lv_stress (sg13_lv) | <= 1.32 V | 1.280 V | ff | met |
-| power | <= 60 mW | 58.8 mW | tt | met |
-| model (model against transistors) | <= 0.4 GHz | 0.0074 GHz | ff | met |
-| main_tt (band selection) | >= 0.5 GHz | 0.559 GHz | tt | met |
-| main (band selection) | >= 0.5 GHz | -2.07 GHz (the trim finds no code) | ff | missed at ss, ff and ss_cold, pending |
-| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -94.6 dBc/Hz | ss | met |
-| pushing (stretch) | <= 0.5 GHz/V | 0.81 GHz/V | ss | missed |
-| cm_margin (own) | < 0.8 | 0.0032 | ss_cold | met |
-| cm_decay (own) | < 0.5 | 0.070 | ff | met |
-| bank_q (own) | >= 5 | 5.76 | ss | met |
-| ref_startup (own) | <= 1 % | 0.0004 % | ss_cold | met |
-| ref_stability (own) | <= 10 % | 0.79 % | ff | met |
+| row | limit | worst figure (extracted cells, wiring in series) | where | status |
+|-----|-------|--------------------------------------------------|-------|--------|
+| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.70 GHz | ss, 125 C | out of reach, pending |
+| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.306 | ss, 30 samples | met |
+| startup | <= 3 ns | 0.61 ns | ss | met |
+| pout per side | >= -12 dBm | -10.3 dBm | ss_cold | met |
+| vce (npn13G2) | <= 1.6 V | 1.421 V | ff | met |
+| lv_stress (sg13_lv) | <= 1.32 V | 1.262 V | ff | met |
+| power | <= 60 mW | 34.0 mW | tt | met |
+| model (model against transistors) | <= 0.4 GHz | 0.027 GHz | ff | met |
+| main_tt (band selection) | >= 0.5 GHz | 0.525 GHz | tt | met |
+| main (band selection) | >= 0.5 GHz | -2.70 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
+| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.6 dBc/Hz | ss_cold | met |
+| pushing (stretch) | <= 0.5 GHz/V | 1.26 GHz/V | ss | missed |
+| cm_margin (own) | < 0.8 | 0.622 | ff | met |
+| cm_decay (own) | < 0.5 | 0.057 | ff | met |
+| bank_q (own) | >= 5 | 6.23 | ss | met |
+| ref_startup (own) | <= 1 % | 0.0005 % | ff | met |
+| ref_stability (own) | <= 10 % | 0.81 % | ff | met |
 
-Coverage is missed after three recorded attempts (doc/failures.md). The drawn
-cells add fixed capacitance that holds about a quarter of the tank, and the
-band set spans about 2.3 % at typical against a corner spread of about 9 %.
-Rows that are not met, and every part not built yet, are listed in
-`signoff/pending`, which CI prints.
+Coverage is out of reach after four recorded attempts (design failures).
+The bank's ratio of code 0 to code 15 is 1.021 against about 1.097 that the
+corners need, and the coverage frontier of the datasheet shows that no bank
+that holds the margin in mismatch comes near it. The tank's wiring passes a
+third of the re-centred 20.4 pH coil on the varactor's branch and a tenth
+inside two cells. Rows that are not met, and every part not built yet, are
+listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -88,20 +93,23 @@ Single benches and the longer runs, outside CI:
     make mc N=200
     make params
     make modeltran
-    make budget
+    make budget CODE0_EDGES=80.467,74.2998
     make crossings
     make plots
 
 `make params` regenerates the shipped model parameters (howlo/params_typ.json)
 from the model bench at tt, and `make modeltran` holds the fitted model
-against transients at every code and corner. The Python package reads
+against transients at every code and corner. `make budget` runs the block
+benches of the tank budget and the coverage frontier; CODE0_EDGES gives the
+code 0 band edges in GHz of ff at -40 C (vtune = 0.2 V) and of ss at 125 C
+(vtune = VDD - 0.2 V) from the coverage run. The Python package reads
 ngspice's raw files through spicelib, which pip installs with it.
 
 ## Layout of the repository
 
 | folder | contents |
 |--------|----------|
-| spice/ | one subcircuit a block (core, varactor, bank, tail, buffer), the coil model and the top level |
+| spice/ | one subcircuit a block (core, varactor, bank, tail, buffer), the coil model, the tank's wiring (generated by `python3 -m howlo.wiring spice`) and the top level |
 | layout/ | draw.py, the klayout.db script of the three drawn cells |
 | benches/ | ngspice decks and their shared bench fixtures |
 | howlo/ | measurements, bench post-processing, command benches, model, fit, trim, plots |

@@ -76,7 +76,11 @@ The tail current per side is the sum of two legs on the flat line, which
 hold about 4 mA at every temperature, and seven legs on the rising line,
 which add about 1.5 mA at 27 C and 7 mA at 125 C. Every leg is on at every
 code. A third flat leg raised the swing at ff, -40 C until a varactor
-junction saw 1.65 V (stress, cells extracted).
+junction saw 1.65 V (stress, cells extracted). The buffer is the second
+sign-off design's. A follower of Nx = 1 lowered the margin at code 15, ss,
+125 C by 0.008 instead of raising it and lost 2.3 dB of pout at ss_cold
+(zact and tran, schematic), so the buffer keeps its Nx = 2 follower and
+holds 5 % of the tank.
 
 The tank is about 2.1 times the impedance level of the second sign-off
 design (9.58 pH a side), not the three times first planned. The drawn cells
@@ -173,26 +177,27 @@ failures.
 ## 5 Tank budget
 
 The tank was sized at the binding corner from block benches. The runs below
-are `make budget` (design/budget.toml) on the final netlist, with core,
-varactor and bank extracted, on 2026-12-22.
+are `make budget` (design/budget.toml, outside CI) on the final netlist, with
+core, varactor and bank extracted and the wiring in series, on 2026-12-23.
 
 ### 5.1 Margin against tail current
 
 The table below gives the margin at code 15, ss, 1.62 V, 125 C with extra
-current drawn from both emitters by a bench sink (tailsweep bench,
-extracted). The built tail gives 16.5 mA a side there.
+current drawn from both emitters by a bench sink (tailsweep bench). The
+built tail gives 11.0 mA a side there.
 
 | extra current a side (mA) | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 |
 |---------------------------|---|---|---|---|---|----|----|----|
-| margin, worst tuning end | 1.389 | 1.453 | 1.506 | 1.552 | 1.591 | 1.625 | 1.654 | 1.680 |
+| margin, worst tuning end | 1.466 | 1.520 | 1.559 | 1.589 | 1.612 | 1.629 | 1.643 | 1.652 |
 
--Re Y_core still rises with current at 30 mA a side, so the core sits below
-r = 1 and more current would add margin, but the power row at tt leaves about
-1 mW. The margin gained from 16.5 mA to 30.5 mA a side is 0.29.
+The core's negative conductance grows from 8.4 mS to 9.5 mS over that span,
+so more current still adds margin, but the rising legs that carry it also
+carry the tail's spread in mismatch (section 9), and a third flat leg puts
+1.65 V on a varactor junction at ff.
 
 ### 5.2 Bank unit figure of merit
 
-The table below gives one unit pair of the bank (1.7 um cap_cmim units) at
+The table below gives one unit pair of the bank (1.14 um cap_cmim units) at
 ss, 125 C, pin 1.08 V, 77 GHz, for five switch widths (bankfom bench,
 schematic). The columns marked +R add the series resistance that the kit's
 standard sg13_lv model lacks, estimated from the SG13G2 Process
@@ -201,72 +206,123 @@ and vias to the Metal5 plate, gate poly, and the junction path to the well.
 
 | switch width (um) | Con (fF) | Coff (fF) | Con/Coff | Q_on | F | Q_on +R | F +R |
 |-------------------|----------|-----------|----------|------|---|---------|------|
-| 7 | 4.53 | 2.61 | 1.73 | 4.98 | 3.64 | 4.67 | 3.38 |
-| 8.5 (bit 0) | 4.62 | 2.75 | 1.68 | 5.72 | 3.89 | 5.38 | 3.62 |
-| 10 | 4.71 | 2.93 | 1.61 | 6.73 | 4.08 | 6.33 | 3.80 |
-| 11 | 4.75 | 3.04 | 1.56 | 7.41 | 4.18 | | |
-| 13 | 4.80 | 3.19 | 1.51 | 8.51 | 4.31 | | |
+| 3 | 2.06 | 1.38 | 1.49 | 5.26 | 2.58 | 4.98 | 2.41 |
+| 4 (bit 0) | 2.12 | 1.38 | 1.54 | 5.96 | 3.21 | 5.63 | 3.00 |
+| 5 | 2.18 | 1.48 | 1.47 | 7.39 | 3.48 | 6.99 | 3.26 |
+| 6 | 2.21 | 1.56 | 1.42 | 8.85 | 3.68 | 8.35 | 3.45 |
+| 7 | 2.23 | 1.63 | 1.37 | 10.32 | 3.83 | 9.69 | 3.57 |
 
-The extracted bank loses most of its ratio to the wiring of the switch and the
-plate bus: bit 0 reads Con/Coff = 1.43 and q_on_lsb = 8.4 at tt (bankq,
-extracted) against 1.76 and 9.4 on the schematic.
+The drawn bank keeps less of its ratio: bit 0 reads Con/Coff = 1.34 and
+q_on_lsb = 8.7 at tt (bankq, extracted) against 1.58 and 9.4 on the
+schematic, mostly from the coupling between the two plates' strips.
 
 ### 5.3 Varactor tuning at 1.62 V, -40 C
 
-The continuous range of each code at 1.62 V and -40 C, where it is shortest,
-is given below (zact, extracted, small signal).
+The varactor must hold one bank step plus 1.0 GHz at 1.62 V, -40 C, where
+its range is shortest. At ss_cold the range of code 8 from vtune = 0.2 V to
+1.42 V is 1.14 GHz (tuneslope, small signal), and one bank step there is
+about 0.10 GHz (model bench, codes 0 and 15), so the range holds with
+0.04 GHz to spare.
 
-| corner | code 0 (GHz) | code 15 (GHz) |
-|--------|--------------|---------------|
-| tt process, 1.62 V, -40 C | 1.11 (80.74 to 81.84) | 1.04 (78.76 to 79.79) |
-| ss_cold (ss, 1.62 V, -40 C) | 1.08 (77.09 to 78.17) | 1.02 (75.31 to 76.32) |
+### 5.4 Tuning slope
 
-One bank step is about 0.12 GHz, so the range falls short of one step plus
-1.0 GHz by about 0.05 to 0.1 GHz at -40 C. The tt row is from `signoff sim
-signoff/howlo.toml zact --corner tt --at vdd=1.62 --at temp=-40`, the
-ss_cold row from `make crossings`.
+A phase-locked loop's gain follows the slope of f against vtune, so the
+slope is plotted below at code 8 for every corner (tuneslope bench, 13
+points from 0.2 V to VDD - 0.2 V). The varactor's bias vvb sits about 0.1 V
+lower than in the second sign-off design, which moves the tuning range away
+from forward bias.
 
-### 5.4 Where the budget closes
+| corner | slope at vtune = 0.25 V (GHz/V) | slope at VDD - 0.25 V (GHz/V) | least over greatest | range (GHz) |
+|--------|---------------------------------|-------------------------------|---------------------|-------------|
+| tt | 2.63 | 0.40 | 0.151 | 1.35 |
+| ss | 3.12 | 0.43 | 0.139 | 1.33 |
+| ff | 2.48 | 0.37 | 0.150 | 1.43 |
+| ss_cold | 2.16 | 0.44 | 0.203 | 1.14 |
 
-The drawn cells add fixed capacitance that holds about a quarter of the tank:
-the varactor's base nets carry about 10 fF of wiring and device metal a unit
-beside 12 fF of junctions, the bank's switch strips and plate bus raise its
-off-state capacitance by about 40 %, and the core adds 17 fF. With the margin
-held at 1.2 in mismatch and the power at 60 mW, the bank could not grow, and
-the band set spans about 2.3 % at typical (tran, codes 0 and 15) against a
-corner spread of about 9 %. Coverage is therefore missed by the figures of
-section 6, after the three attempts recorded in `doc/failures.md`.
+The second sign-off design gave 0.096 at tt (3.9 GHz/V falling to
+0.37 GHz/V). A flatter slope would need the junctions further from forward
+bias, where the range falls below what section 5.3 needs.
+
+![Tuning slope at code 8, every corner](plots/tuning_slope.png)
+
+### 5.5 Coverage frontier
+
+The margin at code 15, ss, 1.62 V, 125 C is about k Q_eff x_core, with
+x_core the core's share of the tank's capacitance, Q_eff the tank's loaded
+Q and k the core's negative conductance over omega times its capacitance.
+The bank at share x_b adds x_b / Q_on to 1 / Q_eff and sets the ratio of
+code 0 to code 15. The frontier bench (`make budget`) reads every block at
+the code 15 resonance of that corner, then scales the bank with the coil
+re-centred and gives the margin against the ratio. Its block figures are
+listed below.
+
+| figure | value |
+|--------|-------|
+| resonance, worst tuning end | 73.58 GHz at vtune = 0.2 V |
+| margin, macro (zact) and from the blocks | 1.466, 1.450 |
+| shares of the tank: core, varactor, bank, buffer | 0.349, 0.432, 0.169, 0.050 |
+| Q of varactor, bank (on), buffer and coil | 16.8, 7.3, 7.0, 14.3 |
+| k of the core, 0 to 4 mA extra a side | 0.523 to 0.573 |
+| ratio of code 0 to code 15, built | 1.021 |
+| ratio that the corners need | 1.097 |
+| bank scale and ratio at the mismatch floor (1.36) | 1.23, 1.025 |
+| the same with the switch gates at 1.25 V | ratio 1.032, margin 1.501 at the built bank |
+
+The corners need 1.013 times the spread of code 0 from ff, -40 C at
+vtune = 0.2 V (80.47 GHz) to ss, 125 C at VDD - 0.2 V (74.30 GHz), both from
+the coverage run of the sign-off. The mismatch floor is the nominal margin
+that held 1.2 in the negres row's 30 samples (1.466 nominal, 1.306 worst).
+
+![Coverage frontier](plots/frontier.png)
+
+The design sits 0.09 above the floor. A bank 1.23 times larger would put it
+on the floor for 0.004 more ratio, about 0.15 GHz of coverage, but its
+larger step would take main_tt's 0.025 GHz of spare, so the bank is held.
+Even at the floor with the gates at 1.25 V the ratio stays near 1.03, so
+coverage is out of reach for this topology, kit and coil Q. The levers
+measured and the coverage table are recorded in the design failures (coverage,
+attempt 4).
+
+### 5.6 Where the budget closes
+
+The varactor holds the largest share of the tank (0.43 at code 15, ss),
+because its range at -40 C and main_tt's band at tt need it, and the drawn
+cells add about a quarter to the tank's capacitance. With the margin held
+at 1.2 in mismatch and vce at ff held by the flat legs, the bank holds 0.17
+of the tank and the band set spans 1.2 to 1.7 % against a corner spread of
+about 8 %.
 
 ## 6 Performance
 
 The figures below are from `signoff run signoff/howlo.toml` on 2026-12-23
 (the run of `.ci/run` on a clean clone), with core, varactor and bank
-extracted. Each row is the worst over the corners that the row names.
+extracted and the wiring in series. Each row is the worst over the corners
+that the row names.
 
 | row | limit | worst | where | status |
 |-----|-------|-------|-------|--------|
-| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.07 GHz | ff, -40 C | missed, pending |
-| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.271 | ss, 30 samples | met |
-| startup | <= 3 ns | 0.67 ns | ss | met |
-| pout per side | >= -12 dBm | -8.0 dBm | ss_cold | met |
-| vce (npn13G2) | <= 1.6 V | 1.599 V | ff | met, by 1 mV |
-| lv_stress (sg13_lv) | <= 1.32 V | 1.280 V | ff | met |
-| power | <= 60 mW | 58.8 mW | tt | met |
-| model (model against transistors) | <= 0.4 GHz | 0.0074 GHz | ff | met |
-| main_tt (band selection) | >= 0.5 GHz | 0.559 GHz | tt | met |
-| main (band selection) | >= 0.5 GHz | -2.07 GHz (the trim finds no code) | ff | missed at ss, ff and ss_cold, pending |
-| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -94.6 dBc/Hz | ss | met |
-| pushing (stretch) | <= 0.5 GHz/V | 0.81 GHz/V | ss | missed |
-| cm_margin (own) | < 0.8 | 0.0032 | ss_cold | met |
-| cm_decay (own) | < 0.5 | 0.070 | ff | met |
-| bank_q (own) | >= 5 | 5.76 | ss | met |
-| ref_startup (own) | <= 1 % | 0.0004 % | ss_cold | met |
-| ref_stability (own) | <= 10 % | 0.79 % | ff | met |
+| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.70 GHz | ss, 125 C | out of reach, pending |
+| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.306 | ss, 30 samples | met |
+| startup | <= 3 ns | 0.61 ns | ss | met |
+| pout per side | >= -12 dBm | -10.3 dBm | ss_cold | met |
+| vce (npn13G2) | <= 1.6 V | 1.421 V | ff | met |
+| lv_stress (sg13_lv) | <= 1.32 V | 1.262 V | ff | met |
+| power | <= 60 mW | 34.0 mW | tt | met |
+| model (model against transistors) | <= 0.4 GHz | 0.027 GHz | ff | met |
+| main_tt (band selection) | >= 0.5 GHz | 0.525 GHz | tt | met |
+| main (band selection) | >= 0.5 GHz | -2.70 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
+| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.6 dBc/Hz | ss_cold | met |
+| pushing (stretch) | <= 0.5 GHz/V | 1.26 GHz/V | ss | missed |
+| cm_margin (own) | < 0.8 | 0.622 | ff | met |
+| cm_decay (own) | < 0.5 | 0.057 | ff | met |
+| bank_q (own) | >= 5 | 6.23 | ss | met |
+| ref_startup (own) | <= 1 % | 0.0005 % | ff | met |
+| ref_stability (own) | <= 10 % | 0.81 % | ff | met |
 
-The vce figure belongs to a rising tail leg at code 0, where the larger
-swing of the core's emitters meets the 1.98 V supply. The rectified shift at
-ff, -40 C, vtune = 0.2 V is 50 mV on vvb and 90 mV on the varactor bases
-(stress), the cost of the higher vvb that the tuning range needed.
+The vce figure belongs to the Vbe multiplier of the plate bias (tail block)
+at code 15, 179 mV below the limit. The varactor junctions, which set it in
+trials with a third flat tail leg, stay lower. The rectified shift at ff, -40 C, vtune = 0.2 V is 1.5 mV on vvb and
+4.9 mV on the varactor bases (stress).
 
 The per-corner figures of the main benches are given in the following table.
 Frequencies, swing and the large-signal ratio come from transients at
@@ -276,27 +332,27 @@ of codes 0 and 15, and the margin is the worst of 30 mismatch samples at
 
 | corner | f code 0 (GHz) | f code 15 (GHz) | swing code 0, 15 (V) | start-up (ns) | pout (dBm) | power (mW) | worst margin, 30 samples |
 |--------|----------------|-----------------|----------------------|---------------|------------|------------|--------------------------|
-| tt | 78.23 | 76.47 | 0.37, 0.30 | 0.40 | -5.7 | 58.8 | 1.737 |
-| ss | 74.65 | 73.18 | 0.34, 0.26 | 0.67 | -7.4 | 66.1 | 1.271 |
-| ff | 81.58 | 79.78 | 0.44, 0.37 | 0.31 | -4.1 | 63.5 | 2.276 |
-| ss_cold | 76.04 | 74.43 | 0.28, 0.22 | 0.48 | -8.0 | 46.8 | 1.608 |
+| tt | 78.22 | 76.91 | 0.38, 0.32 | 0.48 | -5.9 | 34.0 | 1.435 |
+| ss | 74.04 | 73.10 | 0.44, 0.38 | 0.61 | -5.7 | 47.9 | 1.306 |
+| ff | 81.46 | 80.01 | 0.39, 0.37 | 0.43 | -5.2 | 32.7 | 1.906 |
+| ss_cold | 76.05 | 74.83 | 0.23, 0.18 | 0.68 | -10.3 | 24.6 | 1.347 |
 
 Coverage and the large-signal ratio at vtune = 0.2 V from the coverage bench
 at each process corner and temperature end are listed below.
 
 | corner | temperature | coverage margin (GHz) | best code | ratio code 0 | ratio code 15 |
 |--------|-------------|-----------------------|-----------|--------------|---------------|
-| tt | -40 C | 0.49 | 12 | 0.964 | 0.965 |
-| tt | 125 C | 0.64 | 0 | 0.978 | 0.978 |
-| ss | -40 C | -0.69 | 0 | 0.976 | 0.979 |
-| ss | 125 C | -2.05 | 0 | 0.988 | 0.990 |
-| ff | -40 C | -2.07 | 15 | 0.950 | 0.952 |
-| ff | 125 C | -0.76 | 15 | 0.963 | 0.965 |
+| tt | -40 C | 0.45 | 15 | 0.970 | 0.974 |
+| tt | 125 C | -0.29 | 0 | 0.955 | 0.959 |
+| ss | -40 C | -0.67 | 0 | 0.982 | 0.986 |
+| ss | 125 C | -2.70 | 0 | 0.975 | 0.979 |
+| ff | -40 C | -2.14 | 15 | 0.955 | 0.958 |
+| ff | 125 C | -0.09 | 15 | 0.933 | 0.939 |
 
-The swing is set by the tail current and the tank's loss, so it no longer
-reaches the core's voltage limit at ff. The large-signal ratio (transient over
-small-signal frequency at vtune = 0.2 V) follows the excess margin, as in the
-first cut.
+The swing is set by the tail current and the tank's loss. At ss_cold the
+tail holds only its flat legs (3.9 mA a side), which leaves pout 1.7 dB
+above its limit. The large-signal ratio (transient over small-signal
+frequency at vtune = 0.2 V) follows the excess margin, as in the first cut.
 
 The start-up at ss, the corner that the start-up row names, is shown below
 (tran, code 0, extracted cells).
@@ -350,10 +406,10 @@ bench, extracted cells, at the corner's own temperature and supply).
 
 | corner | Cbc (fF) | c_s (fF) | f_g (GHz) | vvb (V) | varactor span, 0.2 V to VDD - 0.2 V (fF) | bit 0 step (fF) | varactor fit rms (fF) |
 |--------|----------|----------|-----------|---------|------------------------------------------|-----------------|-----------------------|
-| tt | 39.86 | 208.38 | 71.28 | 0.639 | 15.27 | 1.540 | 0.007 |
-| ss | 45.36 | 231.16 | 54.95 | 0.508 | 23.86 | 1.507 | 0.006 |
-| ff | 34.97 | 178.04 | 91.97 | 0.730 | 11.87 | 1.421 | 0.006 |
-| ss_cold | 42.47 | 214.81 | 62.40 | 0.714 | 13.49 | 1.507 | 0.006 |
+| tt | 17.32 | 115.75 | 96.16 | 0.536 | 8.13 | 0.635 | 0.005 |
+| ss | 20.81 | 158.38 | 96.03 | 0.375 | 9.99 | 0.605 | 0.004 |
+| ff | 14.89 | 87.11 | 102.38 | 0.651 | 6.90 | 0.593 | 0.006 |
+| ss_cold | 18.66 | 112.71 | 77.53 | 0.611 | 7.70 | 0.605 | 0.004 |
 
 ### 7.3 Model against transistors
 
@@ -367,10 +423,10 @@ figures of the sign-off run are listed below.
 
 | corner | f code 0 (GHz) | f code 15 (GHz) | error before scaling (GHz) | scaled, worst of 16 codes (GHz) | worst code | scaled, tuning ends (GHz) |
 |--------|----------------|-----------------|----------------------------|---------------------------------|------------|---------------------------|
-| tt | 80.467 | 78.547 | 0.281 | 0.0053 | 10 | 0.0105 |
-| ss | 75.567 | 73.979 | 0.099 | 0.0053 | 7 | 0.0074 |
-| ff | 86.132 | 84.001 | 0.117 | 0.0074 | 10 | 0.0144 |
-| ss_cold | 77.884 | 76.055 | 0.042 | 0.0039 | 7 | 0.0092 |
+| tt | 80.456 | 78.885 | 0.469 | 0.0211 | 10 | 0.0341 |
+| ss | 75.805 | 74.549 | 0.085 | 0.0110 | 10 | 0.0043 |
+| ff | 85.323 | 83.600 | 0.831 | 0.0272 | 10 | 0.0978 |
+| ss_cold | 77.433 | 75.969 | 0.206 | 0.0128 | 10 | 0.0167 |
 
 ![Tuning at every corner, model and macro](plots/tuning.png)
 
@@ -381,16 +437,16 @@ resonances. `make modeltran` (design/budget.toml, outside CI) repeats the
 comparison against 1.5 ns transients of the macro at all 16 codes, frequency
 from the last 40 cycles, with the model fitted at each corner and scaled to
 the transients at codes 0 and 15. Its run of 2026-12-23 (runs/model_tran.txt,
-extracted cells, 38 CPU-minutes) is listed below.
+extracted cells, wiring in series, 6 minutes on 4 cores) is listed below.
 
 | corner | f code 0 (GHz) | f code 15 (GHz) | error before scaling (GHz) | scaled, worst of 16 codes (GHz) | worst code |
 |--------|----------------|-----------------|----------------------------|---------------------------------|------------|
-| tt | 78.228 | 76.464 | 2.520 | 0.016 | 8 |
-| ss | 74.636 | 73.176 | 1.015 | 0.018 | 8 |
-| ff | 81.575 | 79.775 | 4.487 | 0.015 | 8 |
-| ss_cold | 76.037 | 74.431 | 1.890 | 0.020 | 8 |
+| tt | 78.217 | 76.907 | 2.709 | 0.031 | 8 |
+| ss | 74.012 | 73.086 | 1.878 | 0.015 | 8 |
+| ff | 81.457 | 80.007 | 4.697 | 0.066 | 8 |
+| ss_cold | 76.047 | 74.828 | 1.592 | 0.018 | 8 |
 
-The error before scaling is the large-signal drop (1 to 5 %), which the
+The error before scaling is the large-signal drop (2 to 6 %), which the
 scaling takes up because it changes little from code 0 to code 15.
 
 ## 8 Phase-noise estimate
@@ -414,10 +470,10 @@ cells).
 
 | corner | loaded Q | noise factor | signal power (dBm) | L(1 MHz) (dBc/Hz) |
 |--------|----------|--------------|--------------------|-------------------|
-| tt | 12.98 | 5.38 | 2.9 | -96.9 |
-| ss | 11.27 | 5.68 | 2.8 | -94.6 |
-| ff | 14.48 | 5.11 | 3.9 | -99.8 |
-| ss_cold | 11.94 | 5.08 | 0.8 | -95.7 |
+| tt | 13.02 | 5.65 | -0.5 | -93.3 |
+| ss | 11.28 | 7.15 | 2.3 | -93.1 |
+| ff | 14.64 | 4.50 | -1.4 | -95.2 |
+| ss_cold | 11.89 | 4.67 | -4.7 | -90.6 |
 
 The kit's rppd resistors make thermal noise in .noise: one bias resistor of
 the varactor alone reads 0.996 to 0.997 of 4 k T R at every corner (model
@@ -431,21 +487,24 @@ lowest margin, with 200 mismatch samples. Its record is kept in `runs/`:
 `mc_200.txt` (the summary), `mc_200.csv` (every sample) and
 `mc_200_below.csv` (every sample below 1.2).
 
-The run of 2026-12-23 (`make mc N=200`, extracted cells) gave the figures
-below for the worst of 16 codes and both tuning ends in each sample.
+The run of 2026-12-23 (`make mc N=200`, extracted cells, wiring in series)
+gave the figures below for the worst of 16 codes and both tuning ends in
+each sample.
 
 | samples | with a margin | least | greatest | mean | sigma | below 1.2 | failed |
 |---------|---------------|-------|----------|------|-------|-----------|--------|
-| 200 | 199 | 1.205 | 1.491 | 1.384 | 0.053 | 0 | 1 (sample 96) |
+| 200 | 200 | 1.215 (sample 91) | 1.583 | 1.453 | 0.061 | 0 | 0 |
 
-Sample 96 found no operating point at code 3, vtune = VDD - 0.2 V (gmin and
-source stepping failed), so it has no margin. It is listed in
-`runs/mc_200_below.csv` and stands open in `signoff/pending`. The first 30
-samples are those of the sign-off's negres row.
+Every sample found its operating point. In the run of the second sign-off
+design, sample 96 had lost it at code 3, vtune = VDD - 0.2 V; with the
+present netlist no sample did, so that item is closed. The first 30 samples
+are those of the sign-off's negres row.
 
 Most of the spread comes from the tail current. The Brokaw cell that sets the
 rising line works with a few millivolts across its resistor at 27 C, so its
-offset moves the rising legs' current by about 8 % (one sigma) at ss.
+offset moves the rising legs' current by about 12 % (one sigma) at ss. With
+ideal tail legs at the nominal current the sigma of the margin fell from
+0.053 to 0.020 in 30 samples (first drawings, schematic).
 
 ## 10 Crossings
 
@@ -460,16 +519,16 @@ The figures of the run (runs/crossings.txt, 2026-12-23) are listed below.
 
 | corner | zact margin, 16 codes | bank q_on_lsb | tail a side (mA) | tailop start-up error (%) | step overshoot (%) | tran start-up (ns) | pout (dBm) | power (mW) | cm_decay |
 |--------|-----------------------|---------------|------------------|---------------------------|--------------------|--------------------|------------|------------|----------|
-| x_ss_cold | 1.651 | 6.06 | 10.7 | 0.0004 | 0.45 | 0.48 | -8.0 | 46.8 | 0.04 |
-| x_ff_hot_low | 2.043 | 7.47 | 18.8 | 0.0001 | 0.60 | 0.34 | -4.3 | 73.9 | 0.05 |
-| x_ff_wcs | 2.339 | 10.03 | 13.2 | 0.0003 | 0.66 | 0.31 | -3.5 | 69.7 | 0.09 |
-| x_ss_bcs | 1.398 | 6.65 | 15.9 | 0.0002 | 0.15 | 0.63 | -7.5 | 63.4 | 0.04 |
+| x_ss_cold | 1.441 | 6.44 | 3.9 | 0.0001 | 0.50 | 0.68 | -10.3 | 24.6 | 0.01 |
+| x_ff_hot_low | 2.004 | 7.89 | 13.6 | 0.0002 | 0.63 | 0.33 | -3.9 | 56.5 | 0.004 |
+| x_ff_wcs | 2.039 | 10.20 | 4.6 | 0.0002 | 0.68 | 0.41 | -4.5 | 35.3 | 0.07 |
+| x_ss_bcs | 1.426 | 7.17 | 11.2 | 0.0002 | 0.42 | 0.62 | -6.0 | 47.8 | 0.04 |
 
 Every block works at every crossing and every row that the specification sets
-at all corners holds there. The supply power exceeds 60 mW at three of them,
-which the specification does not bind (it sets power at typical only). The
-highest, 73.9 mW at ff, 1.62 V, 125 C, comes from the tail's rise with
-temperature on fast devices (18.8 mA a side). No case needed a new row.
+at all corners holds there. The supply power stays below 60 mW at all four
+(56.5 mW at ff, 1.62 V, 125 C, where the tail rises with temperature on fast
+devices). The even-mode margin reaches 0.715 at x_ff_wcs, below the
+project's 0.8. No case needed a new row.
 
 ## 11 Bias
 
@@ -478,12 +537,12 @@ block) are listed below, from the same sign-off run.
 
 | corner | tail a side (mA) | buffer sink a side (mA) | bias (mA) | vb (V) | vbf (V) | vbn (V) | vvb (V) | vsw (V) | vdb (V) |
 |--------|------------------|-------------------------|-----------|--------|---------|---------|---------|---------|---------|
-| tt | 12.34 | 2.89 | 1.90 | 1.701 | 0.973 | 0.830 | 0.639 | 0.094 | 0.558 |
-| ss | 16.51 | 2.76 | 2.07 | 1.515 | 0.918 | 0.858 | 0.508 | 0.081 | 0.508 |
-| ff | 11.79 | 3.06 | 2.06 | 1.871 | 1.005 | 0.818 | 0.730 | 0.106 | 0.597 |
-| ss_cold | 10.69 | 2.82 | 1.62 | 1.543 | 1.046 | 0.851 | 0.714 | 0.079 | 0.571 |
+| tt | 5.52 | 2.89 | 1.88 | 1.704 | 0.974 | 0.830 | 0.536 | 0.094 | 0.558 |
+| ss | 11.04 | 2.78 | 1.88 | 1.525 | 0.919 | 0.858 | 0.375 | 0.082 | 0.507 |
+| ff | 4.07 | 3.06 | 2.06 | 1.871 | 1.005 | 0.818 | 0.651 | 0.106 | 0.597 |
+| ss_cold | 3.89 | 2.83 | 1.61 | 1.545 | 1.046 | 0.851 | 0.611 | 0.079 | 0.571 |
 
-vvb falls by about 1.3 mV/K, and the buffer sinks stay within 11 % of each
+vvb falls by about 1.4 mV/K, and the buffer sinks stay within 11 % of each
 other over the corners.
 
 ## 12 Layout and area
@@ -492,8 +551,9 @@ other over the corners.
 klayout.db, each symmetric about the differential axis with its tank pads
 on TopMetal1 at one edge. The core's two devices a side abut with C1 between
 their bases and C2 under it, and its emitter sheet runs over C2 to the ep
-pad. The varactor's units stand in two rows of two a side under one
-TopMetal1 plate, with every collector on one Metal3 strap across the axis.
+pad. The varactor's units lie along the facing edges of two rows of
+plates a side under one TopMetal1 plate, with every collector on one Metal3
+strap across the axis between the rows and Metal1 bands beside it.
 The bank's switches run across the axis with their units in blocks beside
 them, and its long divider and feed resistors lie below, away from the tank
 pads. Each cell passes its own analog configuration (signoff/core.toml,
@@ -504,15 +564,15 @@ figures of those runs.
 | cell | size (um) | area (um2) | extracted wiring (fF) | own row | worst of tt, ss, ff |
 |------|-----------|------------|-----------------------|---------|---------------------|
 | core | 49.0 x 16.9 | 827 | 55 | core_gneg, -Re Y at 77 GHz per mA with 4.4 mA a side, >= 1.3 mS/mA | 1.478 mS/mA (ff) |
-| varactor | 49.0 x 35.8 | 1756 | 124 | varactor_tuning, C change per side over vtune, >= 4 % | 4.67 % (ff) |
-| bank | 32.2 x 75.9 | 2442 | 332 | bank_q_drawn, q_on_lsb at 77 GHz, >= 5 | 6.28 (ss) |
+| varactor | 61.1 x 32.0 | 1956 | 176 | varactor_tuning, C change per side over vtune, >= 4 % | 5.86 % (ff) |
+| bank | 32.1 x 74.5 | 2387 | 318 | bank_q_drawn, q_on_lsb at 77 GHz, >= 5 | 6.23 (ss) |
 
 The limits of the three rows are the project's own. The varactor's limit sits
 below the schematic's figure at ff because the drawn cell's fixed
-capacitance (about 4.2 fF a unit on the base nets, and the tank plates over
+capacitance (about 5.9 fF a unit on the base nets, and the tank plates over
 the collector strap) takes part of its tuning. The bank's height is set by
-its long resistors, which are drawn straight; its tank region is 31.2 x
-13.9 um.
+its long resistors, which are drawn straight; its tank region is 32.1 x
+14.7 um.
 
 ![Core, varactor and bank](plots/layout.png)
 
@@ -525,7 +585,7 @@ the buffer output carries an estimated 6 fF a side.
 The transceiver's controller reads the output frequency at codes 0 and 15
 with vtune at VDD/2 and runs
 
-    python -m howlo.trim --f0 F0 --f15 F15 [--temp T] [--vdd V]
+    python -m howlo.trim --f0 F0 --f15 F15 [--temp T] [--vdd V]     (readings in Hz)
 
 which scales the shipped model (section 7) to the two readings with an
 inductance factor and a fixed-capacitance offset, evaluates each code's band
@@ -533,9 +593,9 @@ edges at vtune = 0.2 V and VDD - 0.2 V at the given temperature and supply,
 and returns the code with the largest margin to 77 GHz together with the
 frequency that checks it at VDD/2. Readings with f15 >= f0, non-numeric or
 missing readings, and a band set that cannot hold 77 GHz exit non-zero with
-a plain message. For example, the tt readings of the sign-off run (78.23 GHz
-and 76.47 GHz, bandsel) give code 7 with a predicted margin of 0.55 GHz, and
-the bandsel bench measured 0.559 GHz on the macro at that code.
+a plain message. For example, the tt readings of the sign-off run (78.22 GHz
+and 76.91 GHz, bandsel) give code 11 with a predicted margin of 0.53 GHz, and
+the bandsel bench measured 0.525 GHz on the macro at that code.
 
 The bandsel bench runs this procedure on the macro at every corner: it reads
 transients at codes 0 and 15, calls the trim with the corner's temperature
@@ -562,35 +622,33 @@ Each figure is printed by one bench, as listed below.
 Transients use trapezoidal steps of at most 0.2 ps from the operating point.
 The even-mode start puts 1 mV on both core emitters. Because the drawn cells
 are not exactly symmetric, that start also seeds the odd mode, so the even
-mode is judged only until the odd mode has grown to 1 mV. A transient of the
-extracted macro takes about 17 s of CPU time per ns at typical (bandsel,
-11 ns in 186 s). The model bench takes about 90 s of CPU time a corner. The
-whole of `.ci/run` took 171 CPU-minutes (24.8 minutes on 8 cores) at the
-commit whose figures this datasheet gives, and 157 CPU-minutes (22.6
-minutes) on the next one, which changed the model bench's code but none of
-its figures. The
-model bench took 6.2 CPU-minutes for its four corners when run alone, and
-the faults check 148 s on 8 cores.
+mode is judged only until the odd mode has grown to 1 mV. The bandsel bench
+took 126 s of CPU time at tt and the model bench 50 s at tt, each run alone.
+The whole of `.ci/run` took 77 CPU-minutes (15.8 minutes on 8 cores, with a
+Monte Carlo run sharing the machine) at the commit whose figures this
+datasheet gives.
 
 Three planted faults are checked by the sign-off, each a patch applied to a
 copy of the design:
 
 | patch | fault | caught by |
 |-------|-------|-----------|
-| tests/faults/tail_miller_cap.patch | Miller capacitor of the tail drawn at a tenth of its side | ref_stability |
-| tests/faults/varactor_missing_via.patch | missing via stack in the drawn varactor | LVS of the varactor |
-| tests/faults/bank_bits_reversed.patch | code pins wired to the bank in reverse order at the top level | model (1.14 GHz at code 3, tt) |
+| tests/faults/tail_miller_cap.patch | Miller capacitor of the tail drawn at a tenth of its side | ref_stability (12.6 % to 2119 %, above 10 % at every corner) |
+| tests/faults/varactor_missing_via.patch | via stack from each unit's bias resistor to its base net left out in the drawn varactor | LVS of the varactor |
+| tests/faults/bank_bits_reversed.patch | code pins wired to the bank in reverse order at the top level | model (0.77 to 1.02 GHz, above 0.4 GHz at every corner) |
 
 The rows and parts that stand open in `signoff/pending`, which CI prints,
 are listed below with their reasons.
 
 | item | reason |
 |------|--------|
-| coverage | missed after three recorded attempts (failures 12, 16, 19 and 20), best -2.07 GHz at ff, -40 C; the band set spans about 2.3 % against a corner spread of about 9 % |
+| coverage | out of reach after four recorded attempts (design failures 12, 16, 19, 20 and 29), best -2.70 GHz at ss, 125 C; the band set spans 1.2 to 1.7 % against a corner spread of about 8 %. signoff reads the lock's out_of_reach records as file paths, so the row shows as an error |
 | main | missed at ss, ff and ss_cold for the same cause; met at tt (main_tt) |
-| mc_operating_point | sample 96 of `make mc N=200` found no operating point at code 3, vtune = VDD - 0.2 V |
+| wiring | the varactor's branch passes a third of the coil, and the core's wiring to its farthest base, the varactor's plate and its collector strap pass a tenth (section 4.1) |
 
 Not run: mismatch at corners other than ss beyond the sign-off's 30 samples,
 resistance extraction, any check of the assembled macro's layout, and a
 noise simulation of the oscillating circuit (the phase noise is the estimate
-of section 8). The stretch row pushing is printed and missed (0.81 GHz/V).
+of section 8). The stretch row pushing is printed and missed (1.26 GHz/V at
+ss). The wiring's inductance is estimated by hand from the drawings, not
+extracted.

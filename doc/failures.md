@@ -246,7 +246,9 @@ from the run's values file, which holds no row when a sample fails, so it
 now reads every sample's own output and lists a failed sample as failed. The
 cause in the circuit is not found yet; the sample stands open in the pending
 list. The bias loops of the tail (two regulators and a Brokaw cell with a
-two-stage amplifier) are the first suspect.
+two-stage amplifier) are the first suspect. With the drawable tank (entry
+28) every one of 200 samples found its operating point (`make mc N=200`),
+so the item was closed without a cause found.
 
 ## 23 Core capacitance fit that traded Cbc against the series path
 
