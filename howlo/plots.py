@@ -4,9 +4,11 @@
 # =============================================================================
 
 import os
+import re
 import sys
 
-from howlo.bench import BenchError, read_wrdata
+from howlo.bench import BenchError, read_value, read_wrdata
+from howlo.bench import tuning_slope as bench_slope
 
 RUN = "build/signoff/howlo/spec"
 OUT = "doc/plots"
@@ -100,7 +102,7 @@ def budget_folder(bench, corner):
 
 
 def figures(path):
-    """name = value lines of a bench's post output."""
+    """name = value lines of a bench's post or command output."""
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing; run make budget first")
     values = {}
@@ -122,14 +124,10 @@ def tuning_slope(plt):
     for corner in CORNERS:
         source = budget_folder("tuneslope", corner)
         values = figures(os.path.join(source, "post.log"))
-        count = sum(1 for name in values if name.startswith("slope_") and name[6].isdigit())
-        vtune = []
-        for k in range(count + 1):
-            with open(os.path.join(source, f"tuneslope_vtune_{k}.txt")) as handle:
-                vtune.append(float(handle.read()))
-        middle = [0.5 * (a + b) for a, b in zip(vtune[:-1], vtune[1:])]
-        axes.plot(middle, [values[f"slope_{k}_ghz_per_v"] for k in range(count)], "o-",
-                  markersize=3, label=corner)
+        count = sum(1 for name in values if re.fullmatch(r"f_\d+_ghz", name))
+        vtune = [read_value(os.path.join(source, f"tuneslope_vtune_{k}.txt")) for k in range(count)]
+        middle, slope, _ = bench_slope(vtune, [values[f"f_{k}_ghz"] for k in range(count)])
+        axes.plot(middle, slope, "o-", markersize=3, label=corner)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("df/dvtune (GHz/V)")
     axes.set_title("Tuning slope at code 8, cells extracted (tuneslope)", fontsize=9)

@@ -377,9 +377,9 @@ def frontier(env):
     figures.append(("gate_q_bank", omega * lever["bank_on"][1] / lever["bank_on"][0]))
     for floor in (1.2, FRONTIER_FLOOR):
         label = f"{floor:g}".replace(".", "p")
-        figures.append((f"scale_at_{label}", on_frontier(built, floor)[0]))
-        figures.append((f"ratio_at_{label}", on_frontier(built, floor)[1]))
-        figures.append((f"gate_ratio_at_{label}", on_frontier(lever, floor)[1]))
+        scale, held_ratio = on_frontier(built, floor)
+        figures += [(f"scale_at_{label}", scale), (f"ratio_at_{label}", held_ratio),
+                    (f"gate_ratio_at_{label}", on_frontier(lever, floor)[1])]
     with open(os.path.join(env["dir"], "frontier_curve.txt"), "w") as handle:
         handle.write("scale share ratio margin gate_share gate_ratio gate_margin\n")
         scales = np.linspace(0.25, 3.0, 56)
