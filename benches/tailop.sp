@@ -3,6 +3,11 @@ tailop: operating point, headroom and start-up of the tail block
 * tailop.sp  Tail block operating point and start-up testbench
 *******************************************************************************
 
+* Gear steps: a loop that rings hard drives the reference device far enough
+* that trapezoidal steps stop with 'timestep too small', and the step
+* figures are lost.
+.options method=gear
+
 *------------------------------------------------------------------------------
 * Supply and reference
 *------------------------------------------------------------------------------

@@ -40,43 +40,66 @@ xcomp          iref           vss                 cap_cmim  w=40u  l=40u
 xcap_vbf       vbf            vss                 cap_cmim  w=36u  l=36u
 
 *------------------------------------------------------------------------------
-* Leg loop (vbn, rising above 27 C)
+* Leg loop (vbn, rising with temperature)
 *------------------------------------------------------------------------------
 * A Brokaw cell sets vbn. The amplifier holds xcell_a and xcell_b at equal
-* currents, so xcell_ptat drops VT ln 8 less the drop of the xcell_inject
+* currents, so xcell_ptat drops VT ln 32 less the drop of the xcell_inject
 * current, and vbn sits at the Vbe of xcell_a plus the drop on xcell_common.
 * The cell and both amplifier stages run from their own rail, so vb keeps
 * its load.
-xrail_ptat     vdd            ptat_rail      vss  rppd      w=1u     l=2.45u
+xrail_ptat     vdd            ptat_rail      vss  rppd      w=4u     l=2.45u
 xcap_ptat      ptat_rail      vss                 cap_cmim  w=20u  l=20u
 
-* cell, 3.5 uA a branch at 27 C and 28 uA at ss
-xcell_a        a_collector    vbn            cell_emitter   vss  npn13G2  Nx=4
+* The npn13G2 mismatch is one area draw per instance whatever its Nx, so
+* both sides of the cell and of the first stage are repeated instances.
+* cell, about 80 uA a branch at 27 C and 195 uA at ss, on at -40 C
+xcell_a1       a_collector    vbn            cell_emitter   vss  npn13G2  Nx=1
+xcell_a2       a_collector    vbn            cell_emitter   vss  npn13G2  Nx=1
+xcell_a3       a_collector    vbn            cell_emitter   vss  npn13G2  Nx=1
+xcell_a4       a_collector    vbn            cell_emitter   vss  npn13G2  Nx=1
 xcell_b1       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
 xcell_b2       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
 xcell_b3       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
 xcell_b4       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
-xcell_ptat     b_emitter      cell_emitter   vss  rppd      w=2u     l=5.92u
-* xcell_common sets the rise units' scale: 12 mA a side in all at 27 C
-xcell_common   cell_emitter   vss            vss  rppd      w=2u     l=13.5u
+xcell_b5       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b6       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b7       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b8       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b9       b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b10      b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b11      b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b12      b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b13      b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b14      b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b15      b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_b16      b_collector    vbn            b_emitter      vss  npn13G2  Nx=8
+xcell_ptat     b_emitter      cell_emitter   vss  rppd      w=2u     l=2.4u
 * xcell_inject feeds a current proportional to the Vbe of xcell_b into its
-* emitter, which leaves only a few mV of VT ln 8 across xcell_ptat at 27 C.
-* The cell current therefore rises steeply with temperature, and the rise
-* units add 1.2 mA a side at 27 C and 6.6 mA at 125 C, with rppd 10 % high
-* at wcs.
-xcell_inject   vbn            b_emitter      vss  rppd      w=1u     l=40u
+* emitter, which leaves about 28 mV of VT ln 32 across xcell_ptat at 27 C,
+* so a few mV of offset move the cell current by a few percent.
+xcell_inject   vbn            b_emitter      vss  rppd      w=1u     l=13.6u
+* xcell_common is rsil, whose drop rises by 0.31 %/K on top of the cell
+* current. The rise units follow exp(drop / VT), which gives 1.9 mA a side
+* at 27 C and 7.7 mA at ss, 125 C.
+xcell_common   cell_emitter   vss            vss  rsil      w=2u     l=67u
 
-* loads
-xload_a        ptat_rail      load_a         vss  rppd      w=2u     l=32u
-xload_b        ptat_rail      load_b         vss  rppd      w=2u     l=32u
+* loads, 130 mV at 27 C
+xload_a        ptat_rail      load_a         vss  rppd      w=2u     l=11.25u
+xload_b        ptat_rail      load_b         vss  rppd      w=2u     l=11.25u
 * The cascodes hold the cell's Vce under 1 V. At ff the cell current is too
 * small to drop the model's 1.6 V limit on a resistor.
 xcascode_a     load_a         vb             a_collector    vss  npn13G2  Nx=1
 xcascode_b     load_b         vb             b_collector    vss  npn13G2  Nx=1
 
 * first stage, symmetric so that the supply leaves no offset
-xfirst_a       first_a        load_a         first_tail     vss  npn13G2  Nx=4
-xfirst_b       first_b        load_b         first_tail     vss  npn13G2  Nx=4
+xfirst_a1      first_a        load_a         first_tail     vss  npn13G2  Nx=1
+xfirst_a2      first_a        load_a         first_tail     vss  npn13G2  Nx=1
+xfirst_a3      first_a        load_a         first_tail     vss  npn13G2  Nx=1
+xfirst_a4      first_a        load_a         first_tail     vss  npn13G2  Nx=1
+xfirst_b1      first_b        load_b         first_tail     vss  npn13G2  Nx=1
+xfirst_b2      first_b        load_b         first_tail     vss  npn13G2  Nx=1
+xfirst_b3      first_b        load_b         first_tail     vss  npn13G2  Nx=1
+xfirst_b4      first_b        load_b         first_tail     vss  npn13G2  Nx=1
 xfirst_unit    first_tail     ref_base       first_degen    vss  npn13G2  Nx=1
 xfirst_degen   first_degen    vss            vss  rppd      w=0.5u   l=5.7u
 xfirst_load_a  ptat_rail      first_a        vss  rppd      w=1u     l=50u
@@ -92,16 +115,16 @@ xsecond_degen  second_degen   vss            vss  rppd      w=0.5u   l=5.7u
 xsecond_load   vdd            amp            vss  rppd      w=0.5u   l=73u
 
 * shunt regulator on vbn
-* xpull_vbn covers the rise units' base current at ss (beta near 190) with
-* the shunt still on. xshunt_degen lifts amp, which gives xsecond_a 0.3 V
-* of Vce at 125 C.
+* xpull_vbn covers the xcell_inject current and the rise units' base current
+* at ss (beta near 190) with the shunt still on. xshunt_degen lifts amp,
+* which gives xsecond_a 0.3 V of Vce at 125 C.
 xshunt         vbn            amp            shunt_emitter  vss  npn13G2  Nx=1
 xshunt_degen   shunt_emitter  vss            vss  rppd      w=0.5u   l=2u
-xpull_vbn      vdd            vbn            vss  rppd      w=1u     l=9u
+xpull_vbn      vdd            vbn            vss  rppd      w=1u     l=6.6u
 
 * Miller compensation with its zero resistor
 xcomp_vbn      vbn            comp_mid            cap_cmim  w=30u  l=30u
-xcomp_zero     comp_mid       amp            vss  rppd      w=1u     l=10u
+xcomp_zero     comp_mid       amp            vss  rppd      w=1u     l=30u
 xcap_vbn       vbn            vss                 cap_cmim  w=36u  l=36u
 
 * With the cell off, both stages see equal inputs and balance, which leaves
@@ -111,8 +134,8 @@ xcap_vbn       vbn            vss                 cap_cmim  w=36u  l=36u
 *------------------------------------------------------------------------------
 * Tail legs, one npn13G2 and one rppd per unit
 *------------------------------------------------------------------------------
-* Each side has two flat units on vbf, which hold the tail's floor below
-* 27 C, and seven rise units on vbn, which add the rise above it. The flat
+* Each side has two flat units on vbf, which hold the tail's floor at
+* -40 C, and seven rise units on vbn, which add the rise above it. The flat
 * units' 0.95 um rppd sets that floor. A third flat unit lifted the swing at
 * ff, -40 C enough to put 1.65 V on a varactor junction.
 * Every unit is on at every code. Legs switched by bank bits 2 and 3 moved

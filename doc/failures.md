@@ -397,3 +397,43 @@ below.
 
 Coverage stays out of reach, 2.70 GHz short at ss, 125 C. No lever was
 traded against negres, power or a stress row.
+
+## 30 Margin in mismatch at slow transistors and 27 C
+
+The negres row holds at 1.62 V for every corner and sample, and the
+specification's corners take in slow transistors at 27 C as well as at the
+temperature ends. There the margin missed in mismatch: 1.145 in sample 9,
+two of 30 samples below 1.2 (own row negres_ss27, zact, ss, 1.62 V, 27 C,
+cells extracted). The lock's corners run ss at 125 C and at -40 C only, so
+the negres row and `make mc` never met the case.
+
+The cause was the rising line's Brokaw cell. Its xcell_inject current left
+about 3 mV of VT ln 8 across xcell_ptat at 27 C, so the cell ran at 3.5 uA a
+branch and turned off near 18 C. The npn13G2 mismatch is one area draw of
+10 % per instance whatever its Nx (2.7 mV of Vbe), and the cell had one
+instance on its a side and one a side in the first stage, whose offset the
+cell's gain of about 1 at 3.5 uA passed on whole. In sample 9 the cell was
+off, vbn sat at 0.55 V and the tail fell to its flat legs. Over 40 samples
+at ss, 27 C the tail a side spread from 3.6 mA to 8.1 mA, sigma 0.98 mA
+(tailop, schematic tail).
+
+The cell was redesigned for offset. Its area ratio is 32, with four Nx = 1
+instances on the a side and sixteen Nx = 8 on the b side, and the first
+stage has four Nx = 1 instances a side. The cell runs at 80 uA a branch at
+27 C with about 28 mV of VT ln 32 left, and stays on down to -40 C. Because
+the cell current no longer nears zero, the steepness of the rise comes from
+xcell_common, now rsil, whose drop rises by 0.31 %/K and sets the rise
+units' exp(drop / VT). Two trials on the way were kept out: the old cell
+with more instances (sigma 0.47 mA) and a cell at 100 uA with an rppd common
+resistor (sigma 0.25 mA, but 7.4 mA a side at ss, 125 C and a nominal margin
+of 1.319 there against 1.466). The loads, the inject and pull-up resistors
+and the Miller zero resistor were resized for the larger cell current.
+
+With the new cell the tail a side at ss, 27 C spreads from 4.56 mA to
+5.79 mA, sigma 0.29 mA (tailop, 40 samples), and negres_ss27 holds with
+1.347 at least in 30 samples. Further runs of 30 samples at ss, 1.62 V gave
+1.328 at 0 C and 1.378 at 60 C (zact, `signoff sim`). In the sign-off run
+the negres row's least is 1.341 (ss_cold) and 1.387 at ss, 125 C, where it
+was 1.306. The rise at -40 C is smaller than before (3.61 mA a side at
+ss_cold against 3.89 mA), which cost pout 0.7 dB at ss_cold (-11.0 dBm,
+tran).
