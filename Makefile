@@ -38,7 +38,8 @@ tran:
 	signoff sim $(CONFIG) tran --corner $(CORNER) $(AT) --out build/tran
 
 # long Monte Carlo of the margin at 1.62 V, every sample and every one below
-# the row's 1.2 kept in runs/
+# the row's 1.2 kept in runs/; the negres_ss27 row's samples at 27 C run with
+# it and are kept apart
 MC_CORNER ?= ss
 
 mc:
@@ -49,14 +50,19 @@ mc:
 
 # A sample whose run failed has no margin and is listed as failed, not dropped.
 mc-record:
-	echo "sample,margin" > runs/mc_$(N).csv
+	$(call mc_table,$(MC_CORNER)_vdd_1.62,mc_$(N))
+	$(call mc_table,$(MC_CORNER)_temp_27_vdd_1.62,mc_$(N)_27c)
+
+define mc_table
+	echo "sample,margin" > runs/$(2).csv
 	for k in $$(seq 1 $(N)); do \
-	    log=build/mc/spec/zact/$(MC_CORNER)_vdd_1.62_sample_$$k/post.log; \
+	    log=build/mc/spec/zact/$(1)_sample_$$k/post.log; \
 	    margin=$$(sed -n 's/^margin = //p' $$log 2>/dev/null); \
 	    echo "$$k,$${margin:-failed}"; \
-	done >> runs/mc_$(N).csv
-	awk -F, 'NR > 1 && ($$2 == "failed" || $$2 < 1.2)' runs/mc_$(N).csv > runs/mc_$(N)_below.csv
-	echo "samples below 1.2 or failed: $$(wc -l < runs/mc_$(N)_below.csv)" | tee -a runs/mc_$(N).txt
+	done >> runs/$(2).csv
+	awk -F, 'NR > 1 && ($$2 == "failed" || $$2 < 1.2)' runs/$(2).csv > runs/$(2)_below.csv
+	echo "$(2): samples below 1.2 or failed: $$(wc -l < runs/$(2)_below.csv)" | tee -a runs/mc_$(N).txt
+endef
 
 # shipped model parameters: the model bench's fit at typical, cells extracted
 params:

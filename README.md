@@ -39,23 +39,24 @@ crossings.
 
 | row | limit | worst figure (extracted cells, wiring in series) | where | status |
 |-----|-------|--------------------------------------------------|-------|--------|
-| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.70 GHz | ss, 125 C | out of reach, pending |
-| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.306 | ss, 30 samples | met |
+| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.68 GHz | ss, 125 C | out of reach, pending |
+| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.341 | ss_cold, 30 samples | met |
 | startup | <= 3 ns | 0.61 ns | ss | met |
-| pout per side | >= -12 dBm | -10.3 dBm | ss_cold | met |
+| pout per side | >= -12 dBm | -11.0 dBm | ss_cold | met |
 | vce (npn13G2) | <= 1.6 V | 1.421 V | ff | met |
 | lv_stress (sg13_lv) | <= 1.32 V | 1.262 V | ff | met |
-| power | <= 60 mW | 34.0 mW | tt | met |
+| power | <= 60 mW | 34.7 mW | tt | met |
 | model (model against transistors) | <= 0.4 GHz | 0.027 GHz | ff | met |
-| main_tt (band selection) | >= 0.5 GHz | 0.525 GHz | tt | met |
-| main (band selection) | >= 0.5 GHz | -2.70 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
-| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.6 dBc/Hz | ss_cold | met |
-| pushing (stretch) | <= 0.5 GHz/V | 1.26 GHz/V | ss | missed |
-| cm_margin (own) | < 0.8 | 0.622 | ff | met |
-| cm_decay (own) | < 0.5 | 0.057 | ff | met |
+| main_tt (band selection) | >= 0.5 GHz | 0.528 GHz | tt | met |
+| main (band selection) | >= 0.5 GHz | -2.68 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
+| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.1 dBc/Hz | ss_cold | met |
+| pushing (stretch) | <= 0.5 GHz/V | 1.30 GHz/V | ss | missed |
+| cm_margin (own) | < 0.8 | 0.566 | ff | met |
+| cm_decay (own) | < 0.5 | 0.055 | ff | met |
+| negres_ss27 (own) | >= 1.2 | 1.347 | ss, 27 C, 30 samples | met |
 | bank_q (own) | >= 5 | 6.23 | ss | met |
 | ref_startup (own) | <= 1 % | 0.0005 % | ff | met |
-| ref_stability (own) | <= 10 % | 0.81 % | ff | met |
+| ref_stability (own) | <= 10 % | 0.85 % | ff | met |
 
 Coverage is out of reach after four recorded attempts (design failures).
 The bank's ratio of code 0 to code 15 is 1.021 against about 1.097 that the

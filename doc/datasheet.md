@@ -73,9 +73,9 @@ size beside the device. The blocks are summarised below.
 | wiring | series inductance and resistance of every tank branch, with the wire's capacitance at both ends (section 4.1) |
 
 The tail current per side is the sum of two legs on the flat line, which
-hold about 4 mA at every temperature, and seven legs on the rising line,
-which add about 1.5 mA at 27 C and 7 mA at 125 C. Every leg is on at every
-code. A third flat leg raised the swing at ff, -40 C until a varactor
+hold 3.4 mA to 3.9 mA over the corners, and seven legs on the rising line,
+which add about 0.15 mA at -40 C, 2.0 mA at 27 C and 7.7 mA at ss, 125 C
+(section 11). Every leg is on at every code. A third flat leg raised the swing at ff, -40 C until a varactor
 junction saw 1.65 V (stress, cells extracted). The buffer is the second
 sign-off design's. A follower of Nx = 1 lowered the margin at code 15, ss,
 125 C by 0.008 instead of raising it and lost 2.3 dB of pout at ss_cold
@@ -184,11 +184,11 @@ core, varactor and bank extracted and the wiring in series, on 2026-12-23.
 
 The table below gives the margin at code 15, ss, 1.62 V, 125 C with extra
 current drawn from both emitters by a bench sink (tailsweep bench). The
-built tail gives 11.0 mA a side there.
+built tail gives 11.1 mA a side there.
 
 | extra current a side (mA) | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 |
 |---------------------------|---|---|---|---|---|----|----|----|
-| margin, worst tuning end | 1.466 | 1.520 | 1.559 | 1.589 | 1.612 | 1.629 | 1.643 | 1.652 |
+| margin, worst tuning end | 1.467 | 1.521 | 1.560 | 1.589 | 1.612 | 1.629 | 1.643 | 1.652 |
 
 The core's negative conductance grows from 8.4 mS to 9.5 mS over that span,
 so more current still adds margin, but the rising legs that carry it also
@@ -259,23 +259,25 @@ listed below.
 | figure | value |
 |--------|-------|
 | resonance, worst tuning end | 73.58 GHz at vtune = 0.2 V |
-| margin, macro (zact) and from the blocks | 1.466, 1.450 |
+| margin, macro (zact) and from the blocks | 1.467, 1.452 |
 | shares of the tank: core, varactor, bank, buffer | 0.349, 0.432, 0.169, 0.050 |
 | Q of varactor, bank (on), buffer and coil | 16.8, 7.3, 7.0, 14.3 |
-| k of the core, 0 to 4 mA extra a side | 0.523 to 0.573 |
+| k of the core, 0 to 4 mA extra a side | 0.524 to 0.573 |
 | ratio of code 0 to code 15, built | 1.021 |
 | ratio that the corners need | 1.097 |
-| bank scale and ratio at the mismatch floor (1.36) | 1.23, 1.025 |
-| the same with the switch gates at 1.25 V | ratio 1.032, margin 1.501 at the built bank |
+| bank scale and ratio at the mismatch floor (1.36) | 1.24, 1.025 |
+| the same with the switch gates at 1.25 V | ratio 1.032, margin 1.503 at the built bank |
 
 The corners need 1.013 times the spread of code 0 from ff, -40 C at
 vtune = 0.2 V (80.47 GHz) to ss, 125 C at VDD - 0.2 V (74.30 GHz), both from
 the coverage run of the sign-off. The mismatch floor is the nominal margin
-that held 1.2 in the negres row's 30 samples (1.466 nominal, 1.306 worst).
+that held 1.2 in the negres row's 30 samples with the earlier rising line
+(1.466 nominal, 1.306 worst). With the present rising line the worst of
+those samples is 1.387 at 1.467 nominal, and the floor is kept at 1.36.
 
 ![Coverage frontier](plots/frontier.png)
 
-The design sits 0.09 above the floor. A bank 1.23 times larger would put it
+The design sits 0.09 above the floor. A bank 1.24 times larger would put it
 on the floor for 0.004 more ratio, about 0.15 GHz of coverage, but its
 larger step would take main_tt's 0.025 GHz of spare, so the bank is held.
 Even at the floor with the gates at 1.25 V the ratio stays near 1.03, so
@@ -301,28 +303,30 @@ that the row names.
 
 | row | limit | worst | where | status |
 |-----|-------|-------|-------|--------|
-| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.70 GHz | ss, 125 C | out of reach, pending |
-| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.306 | ss, 30 samples | met |
+| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.68 GHz | ss, 125 C | out of reach, pending |
+| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.341 | ss_cold, 30 samples | met |
 | startup | <= 3 ns | 0.61 ns | ss | met |
-| pout per side | >= -12 dBm | -10.3 dBm | ss_cold | met |
+| pout per side | >= -12 dBm | -11.0 dBm | ss_cold | met |
 | vce (npn13G2) | <= 1.6 V | 1.421 V | ff | met |
 | lv_stress (sg13_lv) | <= 1.32 V | 1.262 V | ff | met |
-| power | <= 60 mW | 34.0 mW | tt | met |
+| power | <= 60 mW | 34.7 mW | tt | met |
 | model (model against transistors) | <= 0.4 GHz | 0.027 GHz | ff | met |
-| main_tt (band selection) | >= 0.5 GHz | 0.525 GHz | tt | met |
-| main (band selection) | >= 0.5 GHz | -2.70 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
-| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.6 dBc/Hz | ss_cold | met |
-| pushing (stretch) | <= 0.5 GHz/V | 1.26 GHz/V | ss | missed |
-| cm_margin (own) | < 0.8 | 0.622 | ff | met |
-| cm_decay (own) | < 0.5 | 0.057 | ff | met |
+| main_tt (band selection) | >= 0.5 GHz | 0.528 GHz | tt | met |
+| main (band selection) | >= 0.5 GHz | -2.68 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
+| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.1 dBc/Hz | ss_cold | met |
+| pushing (stretch) | <= 0.5 GHz/V | 1.30 GHz/V | ss | missed |
+| cm_margin (own) | < 0.8 | 0.566 | ff | met |
+| cm_decay (own) | < 0.5 | 0.055 | ff | met |
+| negres_ss27 (own) | >= 1.2 | 1.347 | ss, 27 C, 30 samples | met |
 | bank_q (own) | >= 5 | 6.23 | ss | met |
 | ref_startup (own) | <= 1 % | 0.0005 % | ff | met |
-| ref_stability (own) | <= 10 % | 0.81 % | ff | met |
+| ref_stability (own) | <= 10 % | 0.85 % | ff | met |
 
 The vce figure belongs to the Vbe multiplier of the plate bias (tail block)
 at code 15, 179 mV below the limit. The varactor junctions, which set it in
-trials with a third flat tail leg, stay lower. The rectified shift at ff, -40 C, vtune = 0.2 V is 1.5 mV on vvb and
-4.9 mV on the varactor bases (stress).
+trials with a third flat tail leg, stay lower. The rectified shift at ff,
+-40 C, vtune = 0.2 V is 1.3 mV on vvb and 4.3 mV on the varactor bases
+(stress).
 
 The per-corner figures of the main benches are given in the following table.
 Frequencies, swing and the large-signal ratio come from transients at
@@ -332,26 +336,26 @@ of codes 0 and 15, and the margin is the worst of 30 mismatch samples at
 
 | corner | f code 0 (GHz) | f code 15 (GHz) | swing code 0, 15 (V) | start-up (ns) | pout (dBm) | power (mW) | worst margin, 30 samples |
 |--------|----------------|-----------------|----------------------|---------------|------------|------------|--------------------------|
-| tt | 78.22 | 76.91 | 0.38, 0.32 | 0.48 | -5.9 | 34.0 | 1.435 |
-| ss | 74.04 | 73.10 | 0.44, 0.38 | 0.61 | -5.7 | 47.9 | 1.306 |
-| ff | 81.46 | 80.01 | 0.39, 0.37 | 0.43 | -5.2 | 32.7 | 1.906 |
-| ss_cold | 76.05 | 74.83 | 0.23, 0.18 | 0.68 | -10.3 | 24.6 | 1.347 |
+| tt | 78.22 | 76.91 | 0.39, 0.33 | 0.48 | -5.9 | 34.7 | 1.648 |
+| ss | 74.02 | 73.09 | 0.44, 0.38 | 0.61 | -5.7 | 48.9 | 1.387 |
+| ff | 81.47 | 80.02 | 0.39, 0.36 | 0.43 | -5.3 | 32.9 | 1.901 |
+| ss_cold | 76.05 | 74.83 | 0.21, 0.16 | 0.72 | -11.0 | 24.0 | 1.341 |
 
 Coverage and the large-signal ratio at vtune = 0.2 V from the coverage bench
 at each process corner and temperature end are listed below.
 
 | corner | temperature | coverage margin (GHz) | best code | ratio code 0 | ratio code 15 |
 |--------|-------------|-----------------------|-----------|--------------|---------------|
-| tt | -40 C | 0.45 | 15 | 0.970 | 0.974 |
-| tt | 125 C | -0.29 | 0 | 0.955 | 0.959 |
-| ss | -40 C | -0.67 | 0 | 0.982 | 0.986 |
-| ss | 125 C | -2.70 | 0 | 0.975 | 0.979 |
-| ff | -40 C | -2.14 | 15 | 0.955 | 0.958 |
-| ff | 125 C | -0.09 | 15 | 0.933 | 0.939 |
+| tt | -40 C | 0.45 | 15 | 0.972 | 0.975 |
+| tt | 125 C | -0.11 | 0 | 0.957 | 0.961 |
+| ss | -40 C | -0.67 | 0 | 0.984 | 0.987 |
+| ss | 125 C | -2.68 | 0 | 0.974 | 0.979 |
+| ff | -40 C | -2.15 | 15 | 0.956 | 0.959 |
+| ff | 125 C | -0.43 | 15 | 0.941 | 0.946 |
 
 The swing is set by the tail current and the tank's loss. At ss_cold the
-tail holds only its flat legs (3.9 mA a side), which leaves pout 1.7 dB
-above its limit. The large-signal ratio (transient over small-signal
+tail is 3.6 mA a side, nearly all of it from the flat legs, which leaves
+pout 1.0 dB above its limit. The large-signal ratio (transient over small-signal
 frequency at vtune = 0.2 V) follows the excess margin, as in the first cut.
 
 The start-up at ss, the corner that the start-up row names, is shown below
@@ -406,10 +410,10 @@ bench, extracted cells, at the corner's own temperature and supply).
 
 | corner | Cbc (fF) | c_s (fF) | f_g (GHz) | vvb (V) | varactor span, 0.2 V to VDD - 0.2 V (fF) | bit 0 step (fF) | varactor fit rms (fF) |
 |--------|----------|----------|-----------|---------|------------------------------------------|-----------------|-----------------------|
-| tt | 17.32 | 115.75 | 96.16 | 0.536 | 8.13 | 0.635 | 0.005 |
-| ss | 20.81 | 158.38 | 96.03 | 0.375 | 9.99 | 0.605 | 0.004 |
-| ff | 14.89 | 87.11 | 102.38 | 0.651 | 6.90 | 0.593 | 0.006 |
-| ss_cold | 18.66 | 112.71 | 77.53 | 0.611 | 7.70 | 0.605 | 0.004 |
+| tt | 17.32 | 116.06 | 96.56 | 0.536 | 8.13 | 0.635 | 0.005 |
+| ss | 20.82 | 158.78 | 96.27 | 0.375 | 9.99 | 0.605 | 0.004 |
+| ff | 14.90 | 86.93 | 101.74 | 0.651 | 6.90 | 0.593 | 0.006 |
+| ss_cold | 18.64 | 110.43 | 74.86 | 0.611 | 7.70 | 0.605 | 0.004 |
 
 ### 7.3 Model against transistors
 
@@ -423,10 +427,10 @@ figures of the sign-off run are listed below.
 
 | corner | f code 0 (GHz) | f code 15 (GHz) | error before scaling (GHz) | scaled, worst of 16 codes (GHz) | worst code | scaled, tuning ends (GHz) |
 |--------|----------------|-----------------|----------------------------|---------------------------------|------------|---------------------------|
-| tt | 80.456 | 78.885 | 0.469 | 0.0211 | 10 | 0.0341 |
-| ss | 75.805 | 74.549 | 0.085 | 0.0110 | 10 | 0.0043 |
-| ff | 85.323 | 83.600 | 0.831 | 0.0272 | 10 | 0.0978 |
-| ss_cold | 77.433 | 75.969 | 0.206 | 0.0128 | 10 | 0.0167 |
+| tt | 80.472 | 78.901 | 0.395 | 0.0211 | 10 | 0.0343 |
+| ss | 75.808 | 74.553 | 0.125 | 0.0110 | 10 | 0.0043 |
+| ff | 85.285 | 83.564 | 0.876 | 0.0272 | 10 | 0.0973 |
+| ss_cold | 77.320 | 75.857 | 0.233 | 0.0128 | 10 | 0.0156 |
 
 ![Tuning at every corner, model and macro](plots/tuning.png)
 
@@ -437,14 +441,14 @@ resonances. `make modeltran` (design/budget.toml, outside CI) repeats the
 comparison against 1.5 ns transients of the macro at all 16 codes, frequency
 from the last 40 cycles, with the model fitted at each corner and scaled to
 the transients at codes 0 and 15. Its run of 2026-12-23 (runs/model_tran.txt,
-extracted cells, wiring in series, 6 minutes on 4 cores) is listed below.
+extracted cells, wiring in series) is listed below.
 
 | corner | f code 0 (GHz) | f code 15 (GHz) | error before scaling (GHz) | scaled, worst of 16 codes (GHz) | worst code |
 |--------|----------------|-----------------|----------------------------|---------------------------------|------------|
-| tt | 78.217 | 76.907 | 2.709 | 0.031 | 8 |
-| ss | 74.012 | 73.086 | 1.878 | 0.015 | 8 |
-| ff | 81.457 | 80.007 | 4.697 | 0.066 | 8 |
-| ss_cold | 76.047 | 74.828 | 1.592 | 0.018 | 8 |
+| tt | 78.217 | 76.906 | 2.650 | 0.030 | 8 |
+| ss | 74.022 | 73.086 | 1.912 | 0.016 | 8 |
+| ff | 81.465 | 80.021 | 4.696 | 0.069 | 8 |
+| ss_cold | 76.054 | 74.827 | 1.499 | 0.020 | 8 |
 
 The error before scaling is the large-signal drop (2 to 6 %), which the
 scaling takes up because it changes little from code 0 to code 15.
@@ -470,10 +474,10 @@ cells).
 
 | corner | loaded Q | noise factor | signal power (dBm) | L(1 MHz) (dBc/Hz) |
 |--------|----------|--------------|--------------------|-------------------|
-| tt | 13.02 | 5.65 | -0.5 | -93.3 |
-| ss | 11.28 | 7.15 | 2.3 | -93.1 |
-| ff | 14.64 | 4.50 | -1.4 | -95.2 |
-| ss_cold | 11.89 | 4.67 | -4.7 | -90.6 |
+| tt | 13.02 | 5.68 | -0.5 | -93.3 |
+| ss | 11.29 | 7.16 | 2.2 | -93.0 |
+| ff | 14.64 | 4.46 | -1.5 | -95.1 |
+| ss_cold | 11.85 | 4.41 | -5.4 | -90.1 |
 
 The kit's rppd resistors make thermal noise in .noise: one bias resistor of
 the varactor alone reads 0.996 to 0.997 of 4 k T R at every corner (model
@@ -482,29 +486,36 @@ the bank in the same way.
 
 ## 9 Mismatch
 
-`make mc N=200` runs the zact bench at ss, 1.62 V, 125 C, the corner of the
-lowest margin, with 200 mismatch samples. Its record is kept in `runs/`:
-`mc_200.txt` (the summary), `mc_200.csv` (every sample) and
-`mc_200_below.csv` (every sample below 1.2).
+`make mc N=200` runs the zact bench with 200 mismatch samples at ss,
+1.62 V, at 125 C for the negres row and at 27 C for the negres_ss27 row.
+Its record is kept in `runs/`: `mc_200.txt` (the summary), `mc_200.csv`
+and `mc_200_27c.csv` (every sample), and `mc_200_below.csv` and
+`mc_200_27c_below.csv` (every sample below 1.2 or failed).
 
 The run of 2026-12-23 (`make mc N=200`, extracted cells, wiring in series)
 gave the figures below for the worst of 16 codes and both tuning ends in
 each sample.
 
-| samples | with a margin | least | greatest | mean | sigma | below 1.2 | failed |
-|---------|---------------|-------|----------|------|-------|-----------|--------|
-| 200 | 200 | 1.215 (sample 91) | 1.583 | 1.453 | 0.061 | 0 | 0 |
+| condition | samples | with a margin | least | greatest | mean | sigma | below 1.2 | failed |
+|-----------|---------|---------------|-------|----------|------|-------|-----------|--------|
+| ss, 1.62 V, 125 C | 200 | 200 | 1.342 (sample 42) | 1.547 | 1.462 | 0.035 | 0 | 0 |
+| ss, 1.62 V, 27 C | 200 | 200 | 1.289 (sample 42) | 1.502 | 1.418 | 0.037 | 0 | 0 |
 
-Every sample found its operating point. In the run of the second sign-off
-design, sample 96 had lost it at code 3, vtune = VDD - 0.2 V; with the
-present netlist no sample did, so that item is closed. The first 30 samples
-are those of the sign-off's negres row.
+Every sample found its operating point. The first 30 samples of each
+condition are those of the sign-off's negres and negres_ss27 rows.
 
-Most of the spread comes from the tail current. The Brokaw cell that sets the
-rising line works with a few millivolts across its resistor at 27 C, so its
-offset moves the rising legs' current by about 12 % (one sigma) at ss. With
-ideal tail legs at the nominal current the sigma of the margin fell from
-0.053 to 0.020 in 30 samples (first drawings, schematic).
+The worst sample of 30 at ss, 1.62 V over temperature is listed below
+(zact, extracted cells; -40 C is the negres row at ss_cold and 125 C its row
+at ss, both from the sign-off run; 0 C and 60 C from `signoff sim
+signoff/howlo.toml zact --corner ss --at vdd=1.62 --at temp=T --samples 30`).
+
+| temperature | -40 C | 0 C | 27 C | 60 C | 125 C |
+|-------------|-------|-----|------|------|-------|
+| least margin of 30 samples | 1.341 | 1.328 | 1.347 | 1.378 | 1.387 |
+
+The least margin at 1.62 V lies near 0 C, where the rising legs carry
+little current and the flat legs set the tail. The spread of the tail
+current in mismatch is given in section 11.
 
 ## 10 Crossings
 
@@ -519,15 +530,15 @@ The figures of the run (runs/crossings.txt, 2026-12-23) are listed below.
 
 | corner | zact margin, 16 codes | bank q_on_lsb | tail a side (mA) | tailop start-up error (%) | step overshoot (%) | tran start-up (ns) | pout (dBm) | power (mW) | cm_decay |
 |--------|-----------------------|---------------|------------------|---------------------------|--------------------|--------------------|------------|------------|----------|
-| x_ss_cold | 1.441 | 6.44 | 3.9 | 0.0001 | 0.50 | 0.68 | -10.3 | 24.6 | 0.01 |
-| x_ff_hot_low | 2.004 | 7.89 | 13.6 | 0.0002 | 0.63 | 0.33 | -3.9 | 56.5 | 0.004 |
-| x_ff_wcs | 2.039 | 10.20 | 4.6 | 0.0002 | 0.68 | 0.41 | -4.5 | 35.3 | 0.07 |
-| x_ss_bcs | 1.426 | 7.17 | 11.2 | 0.0002 | 0.42 | 0.62 | -6.0 | 47.8 | 0.04 |
+| x_ss_cold | 1.409 | 6.44 | 3.6 | 0.0002 | 0.52 | 0.72 | -11.0 | 24.0 | 0.01 |
+| x_ff_hot_low | 1.978 | 7.89 | 12.0 | 0.0001 | 0.66 | 0.35 | -3.9 | 52.4 | 0.006 |
+| x_ff_wcs | 2.034 | 10.20 | 4.5 | 0.0002 | 0.71 | 0.41 | -4.6 | 35.4 | 0.07 |
+| x_ss_bcs | 1.404 | 7.17 | 10.3 | 0.0004 | 0.44 | 0.65 | -6.3 | 45.7 | 0.03 |
 
 Every block works at every crossing and every row that the specification sets
 at all corners holds there. The supply power stays below 60 mW at all four
-(56.5 mW at ff, 1.62 V, 125 C, where the tail rises with temperature on fast
-devices). The even-mode margin reaches 0.715 at x_ff_wcs, below the
+(52.4 mW at ff, 1.62 V, 125 C, where the tail rises with temperature on fast
+devices). The even-mode margin reaches 0.706 at x_ff_wcs, below the
 project's 0.8. No case needed a new row.
 
 ## 11 Bias
@@ -537,13 +548,31 @@ block) are listed below, from the same sign-off run.
 
 | corner | tail a side (mA) | buffer sink a side (mA) | bias (mA) | vb (V) | vbf (V) | vbn (V) | vvb (V) | vsw (V) | vdb (V) |
 |--------|------------------|-------------------------|-----------|--------|---------|---------|---------|---------|---------|
-| tt | 5.52 | 2.89 | 1.88 | 1.704 | 0.974 | 0.830 | 0.536 | 0.094 | 0.558 |
-| ss | 11.04 | 2.78 | 1.88 | 1.525 | 0.919 | 0.858 | 0.375 | 0.082 | 0.507 |
-| ff | 4.07 | 3.06 | 2.06 | 1.871 | 1.005 | 0.818 | 0.651 | 0.106 | 0.597 |
-| ss_cold | 3.89 | 2.83 | 1.61 | 1.545 | 1.046 | 0.851 | 0.611 | 0.079 | 0.571 |
+| tt | 5.56 | 2.89 | 2.17 | 1.704 | 0.974 | 0.831 | 0.536 | 0.094 | 0.558 |
+| ss | 11.10 | 2.78 | 2.30 | 1.525 | 0.919 | 0.859 | 0.375 | 0.082 | 0.507 |
+| ff | 4.02 | 3.06 | 2.28 | 1.871 | 1.005 | 0.809 | 0.651 | 0.106 | 0.597 |
+| ss_cold | 3.61 | 2.83 | 1.74 | 1.545 | 1.046 | 0.827 | 0.611 | 0.079 | 0.571 |
 
 vvb falls by about 1.4 mV/K, and the buffer sinks stay within 11 % of each
 other over the corners.
+
+The rising line vbn is set by a Brokaw cell with an area ratio of 32. Both
+of its sides, and both sides of its amplifier's first stage, are repeated
+instances, because the npn13G2 mismatch is one area draw per instance
+whatever its Nx. The cell runs at about 80 uA a branch at 27 C with about
+28 mV of VT ln 32 left after its inject current, and its common resistor is
+rsil, whose drop rises by 0.31 %/K and sets the steepness of the rise legs.
+The tail current a side in mismatch at 1.62 V is listed below (tailop,
+40 samples, the tail_spread row of design/budget.toml, schematic tail).
+
+| condition | least (mA) | greatest (mA) | sigma (mA) |
+|-----------|------------|---------------|------------|
+| ss, 27 C | 4.61 | 5.77 | 0.28 |
+| ss, 125 C | 9.58 | 11.87 | 0.59 |
+
+The earlier cell ran at 3.5 uA a branch with about 3 mV left, and the same
+bench gave 3.6 mA to 8.1 mA (sigma 0.98 mA) at ss, 27 C, with the cell off
+in one of 40 samples.
 
 ## 12 Layout and area
 
@@ -595,7 +624,7 @@ frequency that checks it at VDD/2. Readings with f15 >= f0, non-numeric or
 missing readings, and a band set that cannot hold 77 GHz exit non-zero with
 a plain message. For example, the tt readings of the sign-off run (78.22 GHz
 and 76.91 GHz, bandsel) give code 11 with a predicted margin of 0.53 GHz, and
-the bandsel bench measured 0.525 GHz on the macro at that code.
+the bandsel bench measured 0.528 GHz on the macro at that code.
 
 The bandsel bench runs this procedure on the macro at every corner: it reads
 transients at codes 0 and 15, calls the trim with the corner's temperature
@@ -619,7 +648,9 @@ Each figure is printed by one bench, as listed below.
 | tailop | deck, op and transient | bias, headroom, start-up and the step response of both loops |
 | coreg, varcv, bankq | decks, .ac | the drawn cells' own rows in their analog configurations |
 
-Transients use trapezoidal steps of at most 0.2 ps from the operating point.
+Transients of the macro use trapezoidal steps of at most 0.2 ps from the
+operating point. The tailop bench ramps the tail block from zero supply with
+gear steps of at most 1 ns.
 The even-mode start puts 1 mV on both core emitters. Because the drawn cells
 are not exactly symmetric, that start also seeds the odd mode, so the even
 mode is judged only until the odd mode has grown to 1 mV. The bandsel bench
@@ -634,7 +665,7 @@ copy of the design:
 
 | patch | fault | caught by |
 |-------|-------|-----------|
-| tests/faults/tail_miller_cap.patch | Miller capacitor of the tail drawn at a tenth of its side | ref_stability (12.6 % to 2119 %, above 10 % at every corner) |
+| tests/faults/tail_miller_cap.patch | Miller capacitor of the tail drawn at a tenth of its side | ref_stability (55 % to 259 %, above 10 % at every corner) |
 | tests/faults/varactor_missing_via.patch | via stack from each unit's bias resistor to its base net left out in the drawn varactor | LVS of the varactor |
 | tests/faults/bank_bits_reversed.patch | code pins wired to the bank in reverse order at the top level | model (0.77 to 1.02 GHz, above 0.4 GHz at every corner) |
 
@@ -643,7 +674,7 @@ are listed below with their reasons.
 
 | item | reason |
 |------|--------|
-| coverage | out of reach after four recorded attempts (design failures 12, 16, 19, 20 and 29), best -2.70 GHz at ss, 125 C; the band set spans 1.2 to 1.7 % against a corner spread of about 8 %. signoff reads the lock's out_of_reach records as file paths, so the row shows as an error |
+| coverage | out of reach after four recorded attempts (design failures 12, 16, 19, 20 and 29), best -2.68 GHz at ss, 125 C; the band set spans 1.2 to 1.7 % against a corner spread of about 8 %. signoff reads the lock's out_of_reach records as file paths, so the row shows as an error |
 | main | missed at ss, ff and ss_cold for the same cause; met at tt (main_tt) |
 | wiring | the varactor's branch passes a third of the coil, and the core's wiring to its farthest base, the varactor's plate and its collector strap pass a tenth (section 4.1) |
 

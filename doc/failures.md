@@ -437,3 +437,16 @@ the negres row's least is 1.341 (ss_cold) and 1.387 at ss, 125 C, where it
 was 1.306. The rise at -40 C is smaller than before (3.61 mA a side at
 ss_cold against 3.89 mA), which cost pout 0.7 dB at ss_cold (-11.0 dBm,
 tran).
+
+## 31 Operating point lost in two of 200 samples with the new rising line
+
+The first `make mc N=200` with the rising line of entry 30 lost the
+operating point of sample 53 at code 15 and of sample 137 at code 6, both at
+vtune = VDD - 0.2 V (ss, 1.62 V, 125 C): gmin stepping, source stepping and
+the transient fallback all failed. Both deck runs, cut to the failing code,
+found the operating point with gmin at 1e-14 S or 1e-15 S in place of the
+default 1e-12 S, and failed again with more gmin steps, more Newton
+iterations or more source steps. The cause inside the solver is not found.
+The configurations now set gmin to 1e-14 S. The zact and tran figures at ss
+are the same to five digits with either value, and the repeated `make mc
+N=200` found the operating point in every sample at 125 C and at 27 C.
