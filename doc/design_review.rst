@@ -265,3 +265,24 @@ are listed in the table below.
        margin.
      - The frontier of the datasheet (section 5.5) and the negres row in
        mismatch at every corner.
+
+5 Findings after sign-off
+-------------------------
+
+Cases found after the drawable tank's sign-off are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - ss, 1.62 V, 27 C in mismatch: the rising line's cell kept about
+       3 mV of VT ln 8 and shut off, margin 1.145.
+     - medium
+     - Cell of repeated instances at 80 uA, rsil common resistor.
+     - Own row negres_ss27.
