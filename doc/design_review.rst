@@ -286,3 +286,9 @@ Cases found after the drawable tank's sign-off are listed in the table below.
      - medium
      - Cell of repeated instances at 80 uA, rsil common resistor.
      - Own row negres_ss27.
+   * - V2
+     - A supply rise under 10 us overshoots the tail past 1.6 V Vce at ff,
+       and a trimmed code loses 77 GHz when the die heats.
+     - medium
+     - Minimum rise time and band reselection given as conditions of use.
+     - Datasheet sections 3 and 13.

@@ -11,7 +11,11 @@ compact by one klayout.db script and simulated from their extracted
 netlists, with the series inductance and resistance of every tank branch
 estimated from the drawing and put into the netlist. The band for 77 GHz is
 picked at power-up by the trim procedure of the Python package, which reads
-the frequency at codes 0 and 15.
+the frequency at codes 0 and 15, and picked again whenever the temperature
+or the supply moves, because a code holds 77 GHz only near the conditions
+given to the trim. The supply must rise from 0 V in 10 us or more; a faster
+rise overshoots the tail current and passes the 1.6 V Vce limit at ff
+(datasheet, sections 3 and 13).
 
 ```
                  vdd

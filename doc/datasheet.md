@@ -8,8 +8,9 @@ coupled halves. The tank is tuned coarsely by a 4-bit binary bank of cap_cmim
 units with one differential sg13_lv switch per bit, and finely by npn13G2
 collector-base varactors on vtune. One emitter follower a side drives a 50 ohm
 load through cap_cmim coupling. The macro needs no logic. The code pins come
-from the transceiver's 1.2 V domain, and the band is picked at power-up by the
-trim procedure of section 13. The blocks and their bias lines are shown
+from the transceiver's 1.2 V domain, and the band is picked at power-up, and
+again whenever the temperature or the supply moves, by the trim procedure of
+section 13. The blocks and their bias lines are shown
 below.
 
 ```
@@ -37,7 +38,7 @@ table.
 
 | pin | direction | description |
 |-----|-----------|-------------|
-| vdd | supply | 1.62 V to 1.98 V |
+| vdd | supply | 1.62 V to 1.98 V, rising from 0 V in 10 us or more |
 | vss | supply | ground |
 | iref | input | reference current, 200 uA into the pin |
 | vtune | input | tuning voltage, 0.2 V to VDD - 0.2 V, positive slope |
@@ -56,6 +57,14 @@ and HBTs), ff (1.98 V, -40 C, bcs) and ss_cold (1.62 V, -40 C, wcs).
 | temperature | -40 | 27 | 125 | C |
 | code pin high | 1.08 | 1.2 | 1.32 | V |
 | reference current | | 200 | | uA |
+| supply rise time, 0 V to the operating supply | 10 | | | us |
+
+With a 10 us rise the tail current overshoots its final value by 0.09 % at
+ff (one run at ff of a copy of the tailop bench whose supply and reference
+ramps take 10 us, schematic tail block). A faster rise makes the tail
+current overshoot at power-up and fails the vce row at ff (with a 1 ns rise
+the same bench put 1.76 V on xfirst_unit, the first-stage tail of the
+rising line's amplifier).
 
 ## 4 Blocks
 
@@ -626,6 +635,12 @@ a plain message. For example, the tt readings of the sign-off run (78.22 GHz
 and 76.91 GHz, bandsel) give code 11 with a predicted margin of 0.53 GHz, and
 the bandsel bench measured 0.528 GHz on the macro at that code.
 
+The code is valid at the temperature and supply passed to the trim, and the
+band selection must run again when either moves. For example code 11,
+picked at tt, 1.8 V, 27 C, spans 74.76 GHz to 76.12 GHz when the die reaches
+125 C, which loses 77 GHz, and holds 77 GHz by 0.12 GHz at -40 C and by
+0.41 GHz at 1.62 V (coverage bench at tt, extracted cells).
+
 The bandsel bench runs this procedure on the macro at every corner: it reads
 transients at codes 0 and 15, calls the trim with the corner's temperature
 and supply, and measures the band of the code it returns (or, where the trim
@@ -649,7 +664,9 @@ Each figure is printed by one bench, as listed below.
 | coreg, varcv, bankq | decks, .ac | the drawn cells' own rows in their analog configurations |
 
 Transients of the macro use trapezoidal steps of at most 0.2 ps from the
-operating point. The tailop bench ramps the tail block from zero supply with
+operating point, so the stress rows (vce and lv_stress) are measured in
+steady operation; the power-up is covered by the supply rise time of
+section 3. The tailop bench ramps the tail block from zero supply with
 gear steps of at most 1 ns.
 The even-mode start puts 1 mV on both core emitters. Because the drawn cells
 are not exactly symmetric, that start also seeds the odd mode, so the even
