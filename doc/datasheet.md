@@ -672,10 +672,9 @@ The even-mode start puts 1 mV on both core emitters. Because the drawn cells
 are not exactly symmetric, that start also seeds the odd mode, so the even
 mode is judged only until the odd mode has grown to 1 mV. The bandsel bench
 took 126 s of CPU time at tt and the model bench 50 s at tt, each run alone.
-The whole of `.ci/run` took 77 CPU-minutes (15.8 minutes on 8 cores, with a
-Monte Carlo run sharing the machine) at the commit whose figures this
-datasheet gives, and 69 CPU-minutes (10.2 minutes) on the next one, which
-changed documents and a comment and gave the same figures.
+The whole of `.ci/run` on a clean clone took 95 CPU-minutes (13.4 minutes
+on 8 cores) at the commit whose figures this datasheet gives, with the
+negres_ss27 row's 30 samples added to the earlier 69 to 77 CPU-minutes.
 
 Three planted faults are checked by the sign-off, each a patch applied to a
 copy of the design:
