@@ -429,8 +429,9 @@ resistor (sigma 0.25 mA, but 7.4 mA a side at ss, 125 C and a nominal margin
 of 1.319 there against 1.466). The loads, the inject and pull-up resistors
 and the Miller zero resistor were resized for the larger cell current.
 
-With the new cell the tail a side at ss, 27 C spreads from 4.56 mA to
-5.79 mA, sigma 0.29 mA (tailop, 40 samples), and negres_ss27 holds with
+With the new cell the tail a side at ss, 27 C spreads from 4.61 mA to
+5.77 mA, sigma 0.28 mA (tailop, 40 samples, the tail_spread row of
+design/budget.toml), and negres_ss27 holds with
 1.347 at least in 30 samples. Further runs of 30 samples at ss, 1.62 V gave
 1.328 at 0 C and 1.378 at 60 C (zact, `signoff sim`). In the sign-off run
 the negres row's least is 1.341 (ss_cold) and 1.387 at ss, 125 C, where it
