@@ -11,11 +11,14 @@ tailop: operating point, headroom and start-up of the tail block
 *------------------------------------------------------------------------------
 * Supply and reference
 *------------------------------------------------------------------------------
-* The ramps only act in the transient, which starts from zero (uic). The
-* reference steps by 10 % at 1 us, the plate load by 50 uA at 2 us and the
-* load on vbn by 20 uA at 3 us.
-vsupply        vdd        0         dc {vdd}  pwl(0 0 100n {vdd})
-iref           vdd        iref      dc 200u   pwl(0 0 100n 200u 1u 200u 1.001u 220u)
+* The ramps only act in the start-up transient, which starts from zero
+* (uic). The reference steps by 10 % at 1 us and the plate load by 50 uA at
+* 2 us. The load step on vbn runs on its own from the operating point, with
+* ramp = 1 and the ramps flat.
+.param ramp  = 0
+.param tload = 1
+vsupply        vdd        0         dc {vdd}  pwl(0 {vdd*ramp} 100n {vdd})
+iref           vdd        iref      dc 200u   pwl(0 {200u*ramp} 100n 200u 1u 200u 1.001u 220u)
 xtail          vdd iref ep en vbn vbf vb vvb vsw vdb 0  tail
 
 *------------------------------------------------------------------------------
@@ -45,7 +48,7 @@ vtail_n        core_n     en        dc 0
 * Buffer sink stand-in, one unit per side
 *------------------------------------------------------------------------------
 * buffer emitter level
-vbuffer        buffer     0         dc {vdd-0.95}  pwl(0 0 100n {vdd-0.95})
+vbuffer        buffer     0         dc {vdd-0.95}  pwl(0 {(vdd-0.95)*ramp} 100n {vdd-0.95})
 vbuf_p         buffer     buf_p     dc 0
 vbuf_n         buffer     buf_n     dc 0
 
@@ -63,7 +66,9 @@ iplate_step    vdb        vsw       dc 0  pwl(0 0 2u 0 2.001u 50u)
 *------------------------------------------------------------------------------
 * Load step on the leg bias line
 *------------------------------------------------------------------------------
-ivbn_step      vbn        0         dc 0  pwl(0 0 3u 0 3.001u 20u)
+* The 10 ps edge is far faster than the loop, which crosses over near 1 GHz,
+* so the ring shows the loop's own damping.
+ivbn_step      vbn        0         dc 0  pwl(0 0 {tload} 0 {tload+10p} 20u)
 
 .control
 * operating point, every leg on
@@ -120,11 +125,11 @@ let i_trough  = (i(vtail_p) + i(vtail_n))*500
 echo "vce_tail_min_v = $&vce_min"
 echo "i_tail_trough_ma = $&i_trough"
 
-* start-up from zero supply, then reference, plate and vbn load steps
+* start-up from zero supply, then reference and plate steps
 alter vtail_p dc = 0
 alter vtail_n dc = 0
 save vbn vbf vvb vdb vsw i(vtail_p) i(vbuf_p)
-tran 0.1n 4u 0 1n uic
+tran 0.1n 3u 0 1n uic
 linearize
 let i_tr      = i(vtail_p)*1000
 let i_bt      = i(vbuf_p)*1000
@@ -142,32 +147,66 @@ echo "startup_error_pct = $&startup_error"
 * reference loop: vbf after the iref step
 let vbf_rise  = v(vbf)[19900] - v(vbf)[9900]
 let flat_overshoot = 100*(vecmax(v(vbf)[10000,15000]) - v(vbf)[19900])/vbf_rise
+let dip       = 1000*(v(vdb)[29900] - vecmin(v(vdb)[20000,25000]))
+set flat_os   = "$&flat_overshoot"
+set plate_dip = "$&dip"
+destroy all
 
-* leg loop: ring of vbn after the load step, over its first dip
-let window    = v(vbn)[30000,31000]
+* leg loop: vbn load step at 20 ns, 5 ps steps
+alterparam ramp = 1
+alterparam tload = 20n
+reset
+save vbn
+tran 5p 220n 0 5p
+linearize
+let window    = v(vbn)[4000,14000]
 let k         = 0
 let k_low     = 0
-while k < 1001
+while k < 10001
   if window[k] < window[k_low]
     let k_low = k
   end
   let k = k + 1
 end
-let k_ring    = 30000 + k_low
+let vbn_low   = window[k_low]
+let vbn_dip   = v(vbn)[3990] - vbn_low
+let vbn_final = v(vbn)[44000]
+
+* A ring that rides on the slow recovery never passes the final value, so
+* the largest fall after any rebound counts as well.
+let k         = 4000 + k_low
+let k_end     = k + 12000
+let top       = vbn_low
+let fall      = 0
+while k < k_end
+  if v(vbn)[k] > top
+    let top = v(vbn)[k]
+  end
+  if top - v(vbn)[k] > fall
+    let fall = top - v(vbn)[k]
+  end
+  let k = k + 1
+end
+let k_ring    = 4000 + k_low
 set ring_from = "$&k_ring"
-let vbn_dip   = v(vbn)[39900] - window[k_low]
-let ptat_overshoot = 100*(vecmax(v(vbn)[$ring_from,35000]) - v(vbn)[39900])/vbn_dip
+let above     = 100*(vecmax(v(vbn)[$ring_from,44000]) - vbn_final)/(vbn_final - vbn_low)
+let ring      = 100*fall/vbn_dip
+if ring > above
+  let ptat_overshoot = ring
+else
+  let ptat_overshoot = above
+end
+
 * An overdamped step peaks at its final value, which reads as zero here.
 let both      = vector(3)
-let both[0]   = flat_overshoot
+let both[0]   = $flat_os
 let both[1]   = ptat_overshoot
 let both[2]   = 0
 let overshoot = vecmax(both)
-let dip       = 1000*(v(vdb)[29900] - vecmin(v(vdb)[20000,25000]))
-echo "flat_step_overshoot_pct = $&flat_overshoot"
+echo "flat_step_overshoot_pct = $flat_os"
 echo "ptat_step_overshoot_pct = $&ptat_overshoot"
 echo "ref_step_overshoot_pct = $&overshoot"
-echo "plate_step_dip_mv = $&dip"
+echo "plate_step_dip_mv = $plate_dip"
 let vbn_dip_mv = 1000*vbn_dip
 echo "vbn_step_dip_mv = $&vbn_dip_mv"
 .endc

@@ -19,10 +19,13 @@ op
 let sel = v(selcode)
 if sel < 0
   set codes = ( 0 15 )
+  set low_codes = 15
 else
   set codes = "$&sel"
+  set low_codes = "$&sel"
 end
 echo $codes > tran_codes.txt
+echo $low_codes > tran_low_codes.txt
 
 * differential start
 foreach c $codes
@@ -58,5 +61,24 @@ tran 0.2p 0.5n 0 0.2p
 let vc = (v(xdut.tp) + v(xdut.tn)) / 2
 let vd = v(xdut.tp) - v(xdut.tn)
 wrdata tran_cm.txt vc vd
+destroy all
+
+* the highest code again at the low tuning end, where the swing is least
+alterparam code = $low_codes
+alterparam vtune = 0.2
+alterparam vtune_end = 0.2
+reset
+op
+let xp = v(xdut.ep)
+let xn = v(xdut.en)
+set xps = "$&xp"
+set xns = "$&xn"
+alterparam vep = $xps
+alterparam ven = $xns
+reset
+tran 0.2p 3n 0 0.2p
+let vd   = v(xdut.tp) - v(xdut.tn)
+let isup = -i(vsupply)
+wrdata tran_low_{$low_codes}.txt vd v(outp) v(outn) isup v(vdd)
 .endc
 .end

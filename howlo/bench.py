@@ -162,15 +162,18 @@ def even_mode_decay(path, start=EVEN_START):
 
 
 def tran(folder):
-    """Per-code figures, then the worst of each row's figure."""
-    runs = {code: oscillation(os.path.join(folder, f"tran_{code}.txt"))
-            for code in read_codes(os.path.join(folder, "tran_codes.txt"))}
+    """Per-run figures at mid tuning and at the low end, then the worst of each row's figure."""
+    runs = {}
+    for end, listing, prefix in (("", "tran_codes.txt", "tran"),
+                                 ("_low", "tran_low_codes.txt", "tran_low")):
+        for code in read_codes(os.path.join(folder, listing)):
+            runs[f"c{code}{end}"] = oscillation(os.path.join(folder, f"{prefix}_{code}.txt"))
     figures = []
-    for code, run in sorted(runs.items()):
-        figures += [(f"f_c{code}_ghz", run["f"] / 1e9),
-                    (f"swing_c{code}_v", run["swing"]),
-                    (f"startup_c{code}_ns", run["start"] * 1e9),
-                    (f"pout_c{code}_dbm", run["pout"])]
+    for name, run in runs.items():
+        figures += [(f"f_{name}_ghz", run["f"] / 1e9),
+                    (f"swing_{name}_v", run["swing"]),
+                    (f"startup_{name}_ns", run["start"] * 1e9),
+                    (f"pout_{name}_dbm", run["pout"])]
     figures += [("startup_ns", max(run["start"] for run in runs.values()) * 1e9),
                 ("pout_dbm", min(run["pout"] for run in runs.values())),
                 ("power_mw", max(run["power"] for run in runs.values()) * 1e3),

@@ -1,6 +1,6 @@
 # =============================================================================
 # sims.py
-# Command benches: coverage, band selection and stress
+# Command benches: coverage, band selection, stress and crossing
 # =============================================================================
 
 import os
@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from howlo.bench import BenchError, dispatch, read_admittance, read_wrdata
+from howlo.bench import BenchError, dispatch, oscillation, read_admittance, read_wrdata
 from howlo.measure import (MeasureError, best_band_margin, crossings, frequency,
                            margin_in_window)
 from howlo.fit import FitError
@@ -296,6 +296,57 @@ def stress(env):
 
 
 # -----------------------------------------------------------------------------
+# crossing
+# -----------------------------------------------------------------------------
+
+# The corner keeps its transistors, HBTs, supply and temperature, and its
+# resistor and capacitor sections turn to the other extreme.
+CROSSED = {"res_wcs": "res_bcs", "res_bcs": "res_wcs", "cap_wcs": "cap_bcs", "cap_bcs": "cap_wcs"}
+CROSS_CODE = 15
+CROSS_VTUNE = 0.2
+CROSS_STOP = 3.0e-9
+PASSIVE_LINE = re.compile(r"^(\.lib\s+\S*corner(RES|CAP)\.lib\s+)(\S+)\s*$", re.I)
+
+
+def crossed_header(text):
+    """The sign-off header with its resistor and capacitor sections crossed."""
+    lines, found = [], []
+    for line in text.splitlines():
+        match = PASSIVE_LINE.match(line)
+        if match:
+            section = match.group(3).lower()
+            if section not in CROSSED:
+                raise BenchError(f"the header's section {section} has no crossing")
+            found.append(match.group(2).upper())
+            line = match.group(1) + CROSSED[section]
+        lines.append(line)
+    if sorted(found) != ["CAP", "RES"]:
+        raise BenchError("the header names the resistor and capacitor sections "
+                         f"{len(found)} times, not once each")
+    return "\n".join(lines) + "\n"
+
+
+def crossing(env):
+    """Oscillation at the highest code and the low tuning end, passives crossed."""
+    with open(env["header"]) as handle:
+        text = crossed_header(handle.read())
+    header = os.path.join(env["dir"], "crossed_header.spice")
+    with open(header, "w") as handle:
+        handle.write(text)
+    lines = ["save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(vdd) i(vsupply) v(xdut.ep) v(xdut.en)",
+             f"alterparam code = {CROSS_CODE}", f"alterparam vtune = {CROSS_VTUNE}",
+             f"alterparam vtune_end = {CROSS_VTUNE}", "reset", start("xdut.ep", "xdut.en"),
+             f"tran {STEP} {CROSS_STOP} 0 {STEP}",
+             "let vd = v(xdut.tp) - v(xdut.tn)", "let isup = -i(vsupply)",
+             "wrdata crossing.txt vd v(outp) v(outn) isup v(vdd)"]
+    run_deck(dict(env, header=header), "crossing", "benches/macro.inc", "\n".join(lines))
+    run = oscillation(os.path.join(env["dir"], "crossing.txt"))
+    return [("f_ghz", run["f"] / 1e9), ("swing_v", run["swing"]),
+            ("startup_ns", run["start"] * 1e9), ("pout_dbm", run["pout"]),
+            ("power_mw", run["power"] * 1e3)]
+
+
+# -----------------------------------------------------------------------------
 # frontier
 # -----------------------------------------------------------------------------
 
@@ -421,8 +472,8 @@ def modeltran_bench(env):
     return bench(env)
 
 
-BENCHES = {"coverage": coverage, "bandsel": bandsel, "stress": stress, "model": model_bench,
-           "modeltran": modeltran_bench, "frontier": frontier}
+BENCHES = {"coverage": coverage, "bandsel": bandsel, "stress": stress, "crossing": crossing,
+           "model": model_bench, "modeltran": modeltran_bench, "frontier": frontier}
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ import pytest
 from howlo.bench import (BenchError, even_mode_margin, push, read_codes, read_steps,
                          read_wrdata, tailsweep, tran, zact)
 from howlo.measure import MeasureError
-from howlo.sims import devices, peak, rectified_shift
+from howlo.sims import crossed_header, devices, peak, rectified_shift
 
 
 # -----------------------------------------------------------------------------
@@ -219,34 +219,57 @@ def oscillation(path, f, amplitude, out_amplitude, current, vdd=1.8, tau=0.2e-9)
     write(path, t, vd, out, -out, np.full_like(t, current), np.full_like(t, vdd))
 
 
-@pytest.mark.parametrize("order", [(0, 15), (15, 0)])
-def test_tran_worst_in_both_orders(tmp_path, order):
+TRAN_RUNS = {"c0": "tran_0.txt", "c15": "tran_15.txt", "c15_low": "tran_low_15.txt"}
+
+
+@pytest.mark.parametrize("weak", list(TRAN_RUNS))
+def test_tran_worst_of_three_runs(tmp_path, weak):
     (tmp_path / "tran_codes.txt").write_text("0 15")
-    weak, strong = order
-    oscillation(tmp_path / f"tran_{weak}.txt", 77e9, 0.8, 0.1, 20e-3)
-    oscillation(tmp_path / f"tran_{strong}.txt", 74e9, 0.8, 0.2, 30e-3)
+    (tmp_path / "tran_low_codes.txt").write_text("15")
+    for name, file in TRAN_RUNS.items():
+        if name == weak:
+            oscillation(tmp_path / file, 77e9, 0.8, 0.1, 20e-3)
+        else:
+            oscillation(tmp_path / file, 74e9, 0.8, 0.2, 30e-3)
     t = np.arange(0, 0.5e-9, 0.2e-12)
     vc = 1e-3 * np.exp(-t / 20e-12)
     write(tmp_path / "tran_cm.txt", t, vc, 0 * t)
     figures = dict(tran(tmp_path))
-    assert figures[f"f_c{weak}_ghz"] == pytest.approx(77.0, rel=1e-4)
-    assert figures[f"f_c{strong}_ghz"] == pytest.approx(74.0, rel=1e-4)
+    assert figures[f"f_{weak}_ghz"] == pytest.approx(77.0, rel=1e-4)
+    for name in TRAN_RUNS:
+        if name != weak:
+            assert figures[f"f_{name}_ghz"] == pytest.approx(74.0, rel=1e-4)
     assert figures["pout_dbm"] == pytest.approx(-10.0, abs=0.05)
     assert figures["power_mw"] == pytest.approx((30e-3 + 200e-6) * 1.8 * 1e3, rel=1e-6)
     assert figures["swing_v"] == pytest.approx(0.4, rel=1e-3)
     assert figures["cm_decay"] < 0.01
 
 
-def test_tran_missing_even_mode(tmp_path):
+def single_code(tmp_path):
     (tmp_path / "tran_codes.txt").write_text("0")
+    (tmp_path / "tran_low_codes.txt").write_text("0")
     oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    oscillation(tmp_path / "tran_low_0.txt", 76e9, 0.8, 0.1, 20e-3)
+
+
+@pytest.mark.parametrize("missing", ["tran_low_codes.txt", "tran_low_0.txt"])
+def test_tran_missing_low_end(tmp_path, missing):
+    single_code(tmp_path)
+    t = np.arange(0, 0.5e-9, 0.2e-12)
+    write(tmp_path / "tran_cm.txt", t, 1e-3 * np.exp(-t / 20e-12), 0 * t)
+    (tmp_path / missing).unlink()
+    with pytest.raises(BenchError):
+        tran(tmp_path)
+
+
+def test_tran_missing_even_mode(tmp_path):
+    single_code(tmp_path)
     with pytest.raises(BenchError):
         tran(tmp_path)
 
 
 def test_tran_growing_even_mode(tmp_path):
-    (tmp_path / "tran_codes.txt").write_text("0")
-    oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    single_code(tmp_path)
     t = np.arange(0, 0.5e-9, 0.2e-12)
     vc = 1e-3 * np.exp(t / 0.2e-9) * np.sin(2 * math.pi * 150e9 * t)
     write(tmp_path / "tran_cm.txt", t, vc, 0 * t)
@@ -254,8 +277,7 @@ def test_tran_growing_even_mode(tmp_path):
 
 
 def test_even_mode_judged_before_the_odd_mode_grows(tmp_path):
-    (tmp_path / "tran_codes.txt").write_text("0")
-    oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    single_code(tmp_path)
     t = np.arange(0, 0.5e-9, 0.2e-12)
     vd = 1e-5 * np.exp(t / 20e-12) * np.sin(2 * math.pi * 80e9 * t)
     vd = np.clip(vd, -0.4, 0.4)
@@ -265,8 +287,7 @@ def test_even_mode_judged_before_the_odd_mode_grows(tmp_path):
 
 
 def test_even_mode_growing_before_the_odd_mode(tmp_path):
-    (tmp_path / "tran_codes.txt").write_text("0")
-    oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    single_code(tmp_path)
     t = np.arange(0, 0.5e-9, 0.2e-12)
     vd = 1e-5 * np.exp(t / 30e-12) * np.sin(2 * math.pi * 80e9 * t)
     vc = 1e-3 * np.exp(t / 50e-12) * np.sin(2 * math.pi * 150e9 * t)
@@ -275,8 +296,7 @@ def test_even_mode_growing_before_the_odd_mode(tmp_path):
 
 
 def test_even_mode_odd_mode_too_soon(tmp_path):
-    (tmp_path / "tran_codes.txt").write_text("0")
-    oscillation(tmp_path / "tran_0.txt", 77e9, 0.8, 0.1, 20e-3)
+    single_code(tmp_path)
     t = np.arange(0, 0.5e-9, 0.2e-12)
     vd = 2e-3 * np.sin(2 * math.pi * 80e9 * t)
     write(tmp_path / "tran_cm.txt", t, 1e-3 * np.exp(-t / 10e-12), vd)
@@ -296,6 +316,39 @@ def test_push_magnitude(tmp_path, f_low, f_high):
         write_admittance(tmp_path / f"push_{supply}.txt", f, y_core, y_tank)
     figures = dict(push(tmp_path))
     assert figures["ghz_per_v"] == pytest.approx(0.2 / 0.36, rel=1e-2)
+
+
+# -----------------------------------------------------------------------------
+# crossing
+# -----------------------------------------------------------------------------
+
+HEADER = """\
+* run at ss, 1.62 V, -40 C, res wcs, cap wcs, hbt wcs
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_{res}
+.lib /kit/models/cornerCAP.lib cap_{cap}
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.temp -40
+"""
+
+
+@pytest.mark.parametrize("res, cap", [("wcs", "wcs"), ("bcs", "wcs"), ("wcs", "bcs"), ("bcs", "bcs")])
+def test_crossed_header_turns_only_the_passives(res, cap):
+    other = {"wcs": "bcs", "bcs": "wcs"}
+    crossed = crossed_header(HEADER.format(res=res, cap=cap))
+    assert crossed == HEADER.format(res=other[res], cap=other[cap])
+    assert "hbt_wcs" in crossed and "mos_ss" in crossed
+
+
+@pytest.mark.parametrize("text", [
+    HEADER.format(res="typ", cap="wcs"),
+    HEADER.format(res="wcs", cap="wcs").replace(".lib /kit/models/cornerCAP.lib cap_wcs\n", ""),
+    HEADER.format(res="wcs", cap="wcs") + ".lib /kit/models/cornerRES.lib res_bcs\n",
+    "",
+])
+def test_crossed_header_fails_without_one_extreme_each(text):
+    with pytest.raises(BenchError):
+        crossed_header(text)
 
 
 # -----------------------------------------------------------------------------
