@@ -89,7 +89,7 @@ budget:
 
 crossings:
 	signoff sim design/crossings.toml bankq tailop zact tran $(J) \
-	    --corner x_ss_cold,x_ff_hot_low,x_ff_wcs,x_ss_bcs --samples 0 --out build/crossings \
+	    --corner x_ss_cold,x_ff_hot_low,x_ff_wcs,x_ss_bcs,x_ss_bcs_cold --samples 0 --out build/crossings \
 	    | tee runs/crossings.txt
 
 plots:

@@ -292,3 +292,9 @@ Cases found after the drawable tank's sign-off are listed in the table below.
      - medium
      - Minimum rise time and band reselection given as conditions of use.
      - Datasheet sections 3 and 13.
+   * - V3
+     - ss with bcs passives, 1.62 V, -40 C, code 15, vtune 0.2 V gives
+       pout -12.50 dBm. Rising loop phase margin 13 to 20 degrees.
+     - low
+     - Flat legs' rppd 0.95 to 0.65 um, loop recompensated.
+     - Own row pout_crossed, resolved tailop step.

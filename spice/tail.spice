@@ -122,30 +122,37 @@ xshunt         vbn            amp            shunt_emitter  vss  npn13G2  Nx=1
 xshunt_degen   shunt_emitter  vss            vss  rppd      w=0.5u   l=2u
 xpull_vbn      vdd            vbn            vss  rppd      w=1u     l=6.6u
 
-* Miller compensation with its zero resistor
-xcomp_vbn      vbn            comp_mid            cap_cmim  w=30u  l=30u
-xcomp_zero     comp_mid       amp            vss  rppd      w=1u     l=30u
-xcap_vbn       vbn            vss                 cap_cmim  w=36u  l=36u
+* Miller compensation with its zero resistor, and the load capacitor. The
+* three stages and the cell give the loop up to 44 dB, so it crosses over
+* near 0.2 GHz, and the HBT poles above that leave 52 to 76 degrees of
+* phase margin over the corners.
+xcomp_vbn      vbn            comp_mid            cap_cmim  w=50u  l=50u
+xcomp_zero     comp_mid       amp            vss  rppd      w=1u     l=10u
+xcap_vbn       vbn            vss                 cap_cmim  w=60u  l=60u
 
 * With the cell off, both stages see equal inputs and balance, which leaves
 * the shunt half on. xpull_vbn then lifts vbn until the cell conducts, so
-* the loop has no state at zero current.
+* the nominal loop has no state at zero current. At -40 C a few mismatch
+* samples still settle with the cell off and vbn near 0.7 V, where the rise
+* units would carry under 0.2 mA a side.
 
 *------------------------------------------------------------------------------
 * Tail legs, one npn13G2 and one rppd per unit
 *------------------------------------------------------------------------------
 * Each side has two flat units on vbf, which hold the tail's floor at
 * -40 C, and seven rise units on vbn, which add the rise above it. The flat
-* units' 0.95 um rppd sets that floor. A third flat unit lifted the swing at
-* ff, -40 C enough to put 1.65 V on a varactor junction.
+* units' 0.65 um rppd sets that floor high enough for pout at slow
+* transistors with fast passives, -40 C and 1.62 V, where the rise units are
+* nearly off. A third flat unit lifted the swing at ff, -40 C enough to put
+* 1.65 V on a varactor junction, and its collector loads the tank.
 * Every unit is on at every code. Legs switched by bank bits 2 and 3 moved
 * the core's capacitance with its current, which cancelled half of the
 * bank's small-signal span and left the large-signal band unchanged.
 * ep side
 xflat_p1       ep             vbf            fdegen_p1      vss  npn13G2  Nx=1
-xfdegen_p1     fdegen_p1      vss            vss  rppd      w=10u    l=0.95u
+xfdegen_p1     fdegen_p1      vss            vss  rppd      w=10u    l=0.65u
 xflat_p2       ep             vbf            fdegen_p2      vss  npn13G2  Nx=1
-xfdegen_p2     fdegen_p2      vss            vss  rppd      w=10u    l=0.95u
+xfdegen_p2     fdegen_p2      vss            vss  rppd      w=10u    l=0.65u
 xrise_p1       ep             vbn            rdegen_p1      vss  npn13G2  Nx=1
 xrdegen_p1     rdegen_p1      vss            vss  rppd      w=10u    l=0.8u
 xrise_p2       ep             vbn            rdegen_p2      vss  npn13G2  Nx=1
@@ -163,9 +170,9 @@ xrdegen_p7     rdegen_p7      vss            vss  rppd      w=10u    l=0.8u
 
 * en side
 xflat_n1       en             vbf            fdegen_n1      vss  npn13G2  Nx=1
-xfdegen_n1     fdegen_n1      vss            vss  rppd      w=10u    l=0.95u
+xfdegen_n1     fdegen_n1      vss            vss  rppd      w=10u    l=0.65u
 xflat_n2       en             vbf            fdegen_n2      vss  npn13G2  Nx=1
-xfdegen_n2     fdegen_n2      vss            vss  rppd      w=10u    l=0.95u
+xfdegen_n2     fdegen_n2      vss            vss  rppd      w=10u    l=0.65u
 xrise_n1       en             vbn            rdegen_n1      vss  npn13G2  Nx=1
 xrdegen_n1     rdegen_n1      vss            vss  rppd      w=10u    l=0.8u
 xrise_n2       en             vbn            rdegen_n2      vss  npn13G2  Nx=1

@@ -451,3 +451,56 @@ iterations or more source steps. The cause inside the solver is not found.
 The configurations now set gmin to 1e-14 S. The zact and tran figures at ss
 are the same to five digits with either value, and the repeated `make mc
 N=200` found the operating point in every sample at 125 C and at 27 C.
+
+## 32 Output power at slow transistors with fast passives, -40 C, and a ringing rising loop
+
+At ss transistors with bcs resistors and capacitors, 1.62 V, -40 C, code 15
+and vtune = 0.2 V, pout was -12.50 dBm (crossing bench, core, varactor and
+bank extracted). The tail a side was 3.20 mA there, of which the rising
+legs gave 0.12 mA, because the rising line of entry 30 adds less at -40 C
+than the line before it. `make crossings` ran ss with bcs passives only at
+125 C, and the tran bench read pout at vtune = VDD/2 only. Both now reach
+the case, as the own row pout_crossed and a third tran run at code 15,
+vtune = 0.2 V.
+
+The same cell ran its amplifier loop at twenty times the former current.
+Its loop gain, by double injection at the base of xshunt, crossed over at
+0.53 to 0.90 GHz with 13 to 20 degrees of phase margin, because the
+7.8 kohm Miller zero resistor held the gain flat from 15 MHz up. The
+tailop load step on vbn ran in gear steps of up to 1 ns with a 1 ns edge
+and read 0.85 %. With a 10 ps edge in 5 ps steps the ring, which rides on
+the loop's slow recovery and never passes the final value, fell back by
+45.8 % of the dip at tt, 62.2 % at ff and 81.2 % at ss_cold.
+
+The loop was recompensated by a scan of the zero resistor, the Miller
+capacitor and the load capacitor on vbn (scratch double-injection runs at
+nine crossings and corners). A smaller zero resistor alone (2 um to 15 um)
+left 8 to 45 degrees, since the load pole stayed near the crossover. The
+built set is a 2.6 kohm zero resistor (10 um), a 50 um Miller capacitor and
+a 60 um load capacitor. The loop crosses over at 0.15 to 0.20 GHz with 52
+to 76 degrees, and the resolved step shows no ring at any corner (tailop,
+schematic).
+
+Two ways of raising the cold floor were built and run.
+
+| trial | tail a side, crossing (mA) | pout_crossed (dBm) | coverage at ss, 125 C (GHz) | vce at ff (V) |
+|-------|----------------------------|--------------------|-----------------------------|---------------|
+| recompensated loop only | 3.20 | -12.50 | -2.71 | 1.421 |
+| third flat leg a side, rppd 2 um by 3 um | 3.52 | -11.64 | -2.89 | 1.424 |
+| flat legs' rppd 0.95 um to 0.65 um | 3.48 | -11.58 | -2.78 | 1.452 |
+
+The third leg's collector loads the emitter nodes and cost 0.17 GHz of
+coverage, more than its current explains. The shorter degeneration was
+built. The figures come from `signoff sim` of the crossing, coverage and
+stress benches with core, varactor and bank extracted, and the coverage
+figure before both changes was -2.68 GHz.
+
+Not mended here: in tailop mismatch runs of 20 samples at -40 C (schematic
+tail), samples 1, 12 and 20 at ss_cold settle with vbn at 0.59 V, 0.79 V
+and 0.66 V against 0.83 V nominal, so the cell is off or nearly off, and at
+ff samples 1, 8 and 12 sit at 0.71 V to 0.80 V while samples 9, 15, 18 and
+20 find no operating point (the start-up transient of sample 7 of the
+earlier tail reached its normal tail current). The tail of the previous
+sign-off gives the same vbn in the same ss_cold samples and also loses the
+operating point at ff, so these come from the cell and the solver, not from
+this change. The rise units carry under 0.2 mA a side at -40 C.
