@@ -104,22 +104,22 @@ op
 let vce_all = vector(18)
 let vce_all[0]  = v(ep) - v(xtail.fdegen_p1)
 let vce_all[1]  = v(ep) - v(xtail.fdegen_p2)
-let vce_all[2]  = v(en) - v(xtail.fdegen_n1)
-let vce_all[3]  = v(en) - v(xtail.fdegen_n2)
-let vce_all[4]  = v(ep) - v(xtail.rdegen_p1)
-let vce_all[5]  = v(ep) - v(xtail.rdegen_p2)
-let vce_all[6]  = v(ep) - v(xtail.rdegen_p3)
-let vce_all[7]  = v(ep) - v(xtail.rdegen_p4)
-let vce_all[8]  = v(ep) - v(xtail.rdegen_p5)
-let vce_all[9]  = v(ep) - v(xtail.rdegen_p6)
-let vce_all[10] = v(ep) - v(xtail.rdegen_p7)
-let vce_all[11] = v(en) - v(xtail.rdegen_n1)
-let vce_all[12] = v(en) - v(xtail.rdegen_n2)
-let vce_all[13] = v(en) - v(xtail.rdegen_n3)
-let vce_all[14] = v(en) - v(xtail.rdegen_n4)
-let vce_all[15] = v(en) - v(xtail.rdegen_n5)
-let vce_all[16] = v(en) - v(xtail.rdegen_n6)
-let vce_all[17] = v(en) - v(xtail.rdegen_n7)
+let vce_all[2]  = v(ep) - v(xtail.fdegen_p3)
+let vce_all[3]  = v(en) - v(xtail.fdegen_n1)
+let vce_all[4]  = v(en) - v(xtail.fdegen_n2)
+let vce_all[5]  = v(en) - v(xtail.fdegen_n3)
+let vce_all[6]  = v(ep) - v(xtail.rdegen_p1)
+let vce_all[7]  = v(ep) - v(xtail.rdegen_p2)
+let vce_all[8]  = v(ep) - v(xtail.rdegen_p3)
+let vce_all[9]  = v(ep) - v(xtail.rdegen_p4)
+let vce_all[10] = v(ep) - v(xtail.rdegen_p5)
+let vce_all[11] = v(ep) - v(xtail.rdegen_p6)
+let vce_all[12] = v(en) - v(xtail.rdegen_n1)
+let vce_all[13] = v(en) - v(xtail.rdegen_n2)
+let vce_all[14] = v(en) - v(xtail.rdegen_n3)
+let vce_all[15] = v(en) - v(xtail.rdegen_n4)
+let vce_all[16] = v(en) - v(xtail.rdegen_n5)
+let vce_all[17] = v(en) - v(xtail.rdegen_n6)
 let vce_min   = vecmin(vce_all)
 let i_trough  = (i(vtail_p) + i(vtail_n))*500
 echo "vce_tail_min_v = $&vce_min"

@@ -296,5 +296,5 @@ Cases found after the drawable tank's sign-off are listed in the table below.
      - ss with bcs passives, 1.62 V, -40 C, code 15, vtune 0.2 V gives
        pout -12.50 dBm. Rising loop phase margin 13 to 20 degrees.
      - low
-     - Flat legs' rppd 0.95 to 0.65 um, loop recompensated.
+     - Seventh rise leg made a flat leg, loop recompensated.
      - Own row pout_crossed, resolved tailop step.

@@ -79,8 +79,8 @@ xcell_ptat     b_emitter      cell_emitter   vss  rppd      w=2u     l=2.4u
 * so a few mV of offset move the cell current by a few percent.
 xcell_inject   vbn            b_emitter      vss  rppd      w=1u     l=13.6u
 * xcell_common is rsil, whose drop rises by 0.31 %/K on top of the cell
-* current. The rise units follow exp(drop / VT), which gives 1.9 mA a side
-* at 27 C and 7.7 mA at ss, 125 C.
+* current. The rise units follow exp(drop / VT), which gives 1.7 mA a side
+* at 27 C and 6.7 mA at ss, 125 C.
 xcell_common   cell_emitter   vss            vss  rsil      w=2u     l=67u
 
 * loads, 130 mV at 27 C
@@ -139,20 +139,26 @@ xcap_vbn       vbn            vss                 cap_cmim  w=60u  l=60u
 *------------------------------------------------------------------------------
 * Tail legs, one npn13G2 and one rppd per unit
 *------------------------------------------------------------------------------
-* Each side has two flat units on vbf, which hold the tail's floor at
-* -40 C, and seven rise units on vbn, which add the rise above it. The flat
-* units' 0.65 um rppd sets that floor high enough for pout at slow
-* transistors with fast passives, -40 C and 1.62 V, where the rise units are
-* nearly off. A third flat unit lifted the swing at ff, -40 C enough to put
-* 1.65 V on a varactor junction, and its collector loads the tank.
+* Each side has three flat units on vbf, which hold the tail's floor at
+* -40 C, and six rise units on vbn, which add the rise above it. The two
+* full flat units' 0.95 um rppd sets most of that floor. The third, heavily
+* degenerated, adds about 0.33 mA for pout at slow transistors with fast
+* passives, -40 C and 1.62 V, where the rise units are nearly off. It took
+* the place of a seventh rise unit, because one more device on the emitter
+* nodes lowered the band by 0.1 GHz, and a floor raised by shorter
+* degeneration of the full units lifted the even-mode margin past 0.8 at
+* ff, 1.98 V. A third full flat unit put 1.65 V on a varactor junction at
+* ff, -40 C.
 * Every unit is on at every code. Legs switched by bank bits 2 and 3 moved
 * the core's capacitance with its current, which cancelled half of the
 * bank's small-signal span and left the large-signal band unchanged.
 * ep side
 xflat_p1       ep             vbf            fdegen_p1      vss  npn13G2  Nx=1
-xfdegen_p1     fdegen_p1      vss            vss  rppd      w=10u    l=0.65u
+xfdegen_p1     fdegen_p1      vss            vss  rppd      w=10u    l=0.95u
 xflat_p2       ep             vbf            fdegen_p2      vss  npn13G2  Nx=1
-xfdegen_p2     fdegen_p2      vss            vss  rppd      w=10u    l=0.65u
+xfdegen_p2     fdegen_p2      vss            vss  rppd      w=10u    l=0.95u
+xflat_p3       ep             vbf            fdegen_p3      vss  npn13G2  Nx=1
+xfdegen_p3     fdegen_p3      vss            vss  rppd      w=2u     l=3u
 xrise_p1       ep             vbn            rdegen_p1      vss  npn13G2  Nx=1
 xrdegen_p1     rdegen_p1      vss            vss  rppd      w=10u    l=0.8u
 xrise_p2       ep             vbn            rdegen_p2      vss  npn13G2  Nx=1
@@ -165,14 +171,14 @@ xrise_p5       ep             vbn            rdegen_p5      vss  npn13G2  Nx=1
 xrdegen_p5     rdegen_p5      vss            vss  rppd      w=10u    l=0.8u
 xrise_p6       ep             vbn            rdegen_p6      vss  npn13G2  Nx=1
 xrdegen_p6     rdegen_p6      vss            vss  rppd      w=10u    l=0.8u
-xrise_p7       ep             vbn            rdegen_p7      vss  npn13G2  Nx=1
-xrdegen_p7     rdegen_p7      vss            vss  rppd      w=10u    l=0.8u
 
 * en side
 xflat_n1       en             vbf            fdegen_n1      vss  npn13G2  Nx=1
-xfdegen_n1     fdegen_n1      vss            vss  rppd      w=10u    l=0.65u
+xfdegen_n1     fdegen_n1      vss            vss  rppd      w=10u    l=0.95u
 xflat_n2       en             vbf            fdegen_n2      vss  npn13G2  Nx=1
-xfdegen_n2     fdegen_n2      vss            vss  rppd      w=10u    l=0.65u
+xfdegen_n2     fdegen_n2      vss            vss  rppd      w=10u    l=0.95u
+xflat_n3       en             vbf            fdegen_n3      vss  npn13G2  Nx=1
+xfdegen_n3     fdegen_n3      vss            vss  rppd      w=2u     l=3u
 xrise_n1       en             vbn            rdegen_n1      vss  npn13G2  Nx=1
 xrdegen_n1     rdegen_n1      vss            vss  rppd      w=10u    l=0.8u
 xrise_n2       en             vbn            rdegen_n2      vss  npn13G2  Nx=1
@@ -185,8 +191,6 @@ xrise_n5       en             vbn            rdegen_n5      vss  npn13G2  Nx=1
 xrdegen_n5     rdegen_n5      vss            vss  rppd      w=10u    l=0.8u
 xrise_n6       en             vbn            rdegen_n6      vss  npn13G2  Nx=1
 xrdegen_n6     rdegen_n6      vss            vss  rppd      w=10u    l=0.8u
-xrise_n7       en             vbn            rdegen_n7      vss  npn13G2  Nx=1
-xrdegen_n7     rdegen_n7      vss            vss  rppd      w=10u    l=0.8u
 
 *------------------------------------------------------------------------------
 * Varactor bias

@@ -481,22 +481,33 @@ a 60 um load capacitor. The loop crosses over at 0.15 to 0.20 GHz with 52
 to 76 degrees, and the resolved step shows no ring at any corner (tailop,
 schematic).
 
-Two ways of raising the cold floor were built and run.
+Three ways of raising the cold floor were built and run.
 
-| trial | tail a side, crossing (mA) | pout_crossed (dBm) | coverage at ss, 125 C (GHz) | vce at ff (V) |
-|-------|----------------------------|--------------------|-----------------------------|---------------|
-| recompensated loop only | 3.20 | -12.50 | -2.71 | 1.421 |
-| third flat leg a side, rppd 2 um by 3 um | 3.52 | -11.64 | -2.89 | 1.424 |
-| flat legs' rppd 0.95 um to 0.65 um | 3.48 | -11.58 | -2.78 | 1.452 |
+| trial | tail a side, crossing (mA) | pout_crossed (dBm) | coverage at ss, 125 C (GHz) | main_tt (GHz) | vce at ff (V) | even-mode margin at x_ff_wcs |
+|-------|----------------------------|--------------------|-----------------------------|---------------|---------------|------------------------------|
+| recompensated loop only | 3.20 | -12.50 | -2.71 | not run | 1.421 | 0.704 |
+| flat legs' rppd 0.95 um to 0.65 um | 3.48 | -11.58 | -2.78 | 0.517 | 1.452 | 0.830 |
+| third flat leg a side, rppd 2 um by 3 um | 3.52 | -11.64 | -2.89 | 0.493 | 1.424 | 0.719 |
+| that leg in place of the seventh rise leg | 3.51 | -11.50 | -2.57 | 0.528 | 1.430 | 0.763 |
 
-The third leg's collector loads the emitter nodes and cost 0.17 GHz of
-coverage, more than its current explains. The shorter degeneration was
-built. The figures come from `signoff sim` of the crossing, coverage and
-stress benches with core, varactor and bank extracted, and the coverage
-figure before both changes was -2.68 GHz.
+The shorter degeneration was built first. `make crossings` then gave an
+even-mode margin of 0.830 at ff transistors with wcs passives, 1.98 V,
+-40 C, past the 0.8 that the cm_margin row holds at 1.62 V, and 0.672 at
+ff, 1.62 V against 0.566 before. The tail a side was 5.18 mA there against
+4.50 mA. A third leg, heavily degenerated, adds about the same current at
+every corner (0.33 mA a side at ff, 0.32 mA at the crossing) and leaves the
+even mode nearly as it was, but its collector loads the emitter nodes and
+lowered the band by about 0.1 GHz, which took main_tt below its 0.5 GHz.
+The built tail keeps nine legs a side: the heavily degenerated flat leg
+replaces the seventh rise leg. The rise a side falls from 7.7 mA to
+6.7 mA at ss, 125 C and from 2.0 mA to 1.7 mA at 27 C, which lowers the
+nominal margin at ss, 1.62 V, 125 C from 1.466 to 1.447 and raises the
+band there. The figures come from `signoff sim` of the crossing, coverage,
+bandsel, stress and zact benches with core, varactor and bank extracted,
+and main_tt comes after `make params` for each trial.
 
 Not mended here: in tailop mismatch runs of 20 samples at -40 C (schematic
-tail), samples 1, 12 and 20 at ss_cold settle with vbn at 0.59 V, 0.79 V
+tail with the shorter degeneration), samples 1, 12 and 20 at ss_cold settle with vbn at 0.59 V, 0.79 V
 and 0.66 V against 0.83 V nominal, so the cell is off or nearly off, and at
 ff samples 1, 8 and 12 sit at 0.71 V to 0.80 V while samples 9, 15, 18 and
 20 find no operating point (the start-up transient of sample 7 of the
