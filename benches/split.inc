@@ -14,8 +14,11 @@ xcore  vdd bp bn ep en 0                                 core
 xtank  vdd 0 iref vtune b0 b1 b2 b3 outp outn tp tn ep en  howlo_tank
 vip    tp  bp  dc 0
 vin    tn  bn  dc 0
-iacp   0   tp  dc 0 ac 0.5
-iacn   tn  0   dc 0 ac {0.5 - cmode}
+* inp and inn override the pair to drive one side alone.
+.param inp = 0.5
+.param inn = 'cmode - 0.5'
+iacp   0   tp  dc 0 ac {inp}
+iacn   0   tn  dc 0 ac {inn}
 
 * differential start on the core emitters, as in macro.inc
 .param vep = 0.9

@@ -51,23 +51,36 @@ foreach c $codes
   end
 end
 
-* even mode at both ends of the bank, mid tuning
+* even mode at both ends of the bank, mid tuning, each side driven alone
+* so that the post script builds both two-ports. Mismatch couples the odd
+* mode into a plain common-mode drive, and near a sharp odd resonance its
+* ratio of current to voltage stops being the mode's admittance.
 foreach c 0 15
   alterparam code = $c
-  alterparam cmode = 1
   alterparam vtune = $vmids
-  reset
-  ac lin 300 1g 300g
-  let vc   = (v(tp) + v(tn)) / 2
-  let ic   = i(vip) + i(vin)
-  let yc   = ic / vc
-  let yt   = (1 - ic) / vc
-  let ycr  = real(yc)
-  let yci  = imag(yc)
-  let ytr  = real(yt)
-  let yti  = imag(yt)
-  wrdata zact_cm_{$c}.txt ycr yci ytr yti
-  destroy all
+  foreach side 1 2
+    if $side eq 1
+      alterparam inp = 1
+      alterparam inn = 0
+      set name = p
+    else
+      alterparam inp = 0
+      alterparam inn = 1
+      set name = n
+    end
+    reset
+    ac lin 300 1g 300g
+    let vpr  = real(v(tp))
+    let vpi  = imag(v(tp))
+    let vnr  = real(v(tn))
+    let vni  = imag(v(tn))
+    let ipr  = real(i(vip))
+    let ipi  = imag(i(vip))
+    let inr  = real(i(vin))
+    let ini  = imag(i(vin))
+    wrdata zact_cm_{$c}_{$name}.txt vpr vpi vnr vni ipr ipi inr ini
+    destroy all
+  end
 end
 .endc
 .end

@@ -63,6 +63,31 @@ def read_admittance(path):
     return f, gc + 1j * bc, gt + 1j * bt
 
 
+def read_even_mode(folder, code):
+    """Even-mode Y_core and Y_tank from the two runs that drive one side each.
+
+    Both two-ports are built from the runs, and the even mode's admittance
+    is the sum of each matrix's entries, the current that equal voltages on
+    both sides draw.
+    """
+    columns = []
+    for side in ("p", "n"):
+        f, (vpr, vpi, vnr, vni, ipr, ipi, inr, ini) = read_wrdata(
+            os.path.join(folder, f"zact_cm_{code}_{side}.txt"), 8)
+        columns.append((f, vpr + 1j * vpi, vnr + 1j * vni, ipr + 1j * ipi, inr + 1j * ini))
+    f = columns[0][0]
+    if not np.array_equal(f, columns[1][0]):
+        raise BenchError(f"the even-mode runs of code {code} are on different sweeps")
+    volts = np.stack([np.stack([c[1], c[2]], axis=-1) for c in columns], axis=-1)
+    core = np.stack([np.stack([c[3], c[4]], axis=-1) for c in columns], axis=-1)
+    if np.any(np.abs(np.linalg.det(volts)) == 0):
+        raise BenchError(f"the even-mode runs of code {code} do not span both sides")
+    inverse = np.linalg.inv(volts)
+    y_core = core @ inverse
+    y_tank = (np.eye(2) - core) @ inverse
+    return f, y_core.sum(axis=(1, 2)), y_tank.sum(axis=(1, 2))
+
+
 def zact_runs(folder):
     """(code, end, f, Y_core, Y_tank, f_ss, margin) of every file a zact run listed."""
     for code in read_codes(os.path.join(folder, "zact_codes.txt")):
@@ -108,8 +133,7 @@ def zact(folder):
     # where one exists, else where the tank comes closest to resonance.
     cm = []
     for code in (0, 15):
-        f, y_core, y_tank = read_admittance(os.path.join(folder, f"zact_cm_{code}.txt"))
-        cm.append(even_mode_margin(f, y_core, y_tank))
+        cm.append(even_mode_margin(*read_even_mode(folder, code)))
     figures.append(("cm_margin", max(cm)))
     return figures
 

@@ -8,8 +8,8 @@ import math
 import numpy as np
 import pytest
 
-from howlo.bench import (BenchError, even_mode_margin, push, read_codes, read_steps,
-                         read_wrdata, tailsweep, tran, zact)
+from howlo.bench import (BenchError, even_mode_margin, push, read_codes, read_even_mode,
+                         read_steps, read_wrdata, tailsweep, tran, zact)
 from howlo.measure import MeasureError
 from howlo.sims import crossed_header, devices, peak, rectified_shift
 
@@ -108,10 +108,58 @@ def zact_folder(path, margins, cm_ratio=0.1):
             y_core, y_tank = tank(f, 80e9 - code * 0.1e9, margin * 5e-3, 5e-3)
             write_admittance(path / f"zact_{code}_{end}.txt", f, y_core, y_tank)
     wide = np.linspace(1e9, 300e9, 300)
-    for code in (0, 15):
-        y_core = -cm_ratio * 5e-3 + 1j * 2 * math.pi * wide * 50e-15
+    ratios = cm_ratio if isinstance(cm_ratio, tuple) else (cm_ratio, cm_ratio)
+    for code, ratio in zip((0, 15), ratios):
+        y_core = -ratio * 5e-3 + 1j * 2 * math.pi * wide * 50e-15
         y_tank = 5e-3 + 1j * 2 * math.pi * wide * 50e-15
-        write_admittance(path / f"zact_cm_{code}.txt", wide, y_core, y_tank)
+        write_even_mode(path, code, wide, diagonal(y_core / 2), diagonal(y_tank / 2))
+
+
+def diagonal(y):
+    matrix = np.zeros((len(y), 2, 2), dtype=complex)
+    matrix[:, 0, 0] = matrix[:, 1, 1] = y
+    return matrix
+
+
+def write_even_mode(path, code, f, y_core, y_tank):
+    """Runs that drive each side alone, from the two-ports at each frequency."""
+    y = y_core + y_tank
+    for k, side in enumerate("pn"):
+        drive = np.zeros((len(f), 2, 1))
+        drive[:, k, 0] = 1
+        v = np.linalg.solve(y, drive)[..., 0]
+        i = np.einsum("fij,fj->fi", y_core, v)
+        write(path / f"zact_cm_{code}_{side}.txt", f, v[:, 0].real, v[:, 0].imag,
+              v[:, 1].real, v[:, 1].imag, i[:, 0].real, i[:, 0].imag, i[:, 1].real, i[:, 1].imag)
+
+
+def test_even_mode_from_unequal_sides(tmp_path):
+    f = np.linspace(1e9, 300e9, 300)
+    w = 2 * math.pi * f
+    y_core = np.zeros((len(f), 2, 2), dtype=complex)
+    y_core[:, 0, 0], y_core[:, 1, 1] = -2e-3 + 1j * w * 40e-15, -1e-3 + 1j * w * 60e-15
+    y_core[:, 0, 1] = y_core[:, 1, 0] = 0.5e-3
+    y_tank = np.zeros((len(f), 2, 2), dtype=complex)
+    y_tank[:, 0, 0], y_tank[:, 1, 1] = 3e-3 + 1j * w * 30e-15, 6e-3 - 1j / (w * 20e-12)
+    y_tank[:, 0, 1] = y_tank[:, 1, 0] = -1e-3 - 1j * w * 5e-15
+    write_even_mode(tmp_path, 0, f, y_core, y_tank)
+    _, core, tank_even = read_even_mode(tmp_path, 0)
+    assert np.allclose(core, y_core.sum(axis=(1, 2)), rtol=1e-6, atol=1e-12)
+    assert np.allclose(tank_even, y_tank.sum(axis=(1, 2)), rtol=1e-6, atol=1e-12)
+    assert np.allclose(tank_even.real, 7e-3, rtol=1e-6)
+
+
+def test_even_mode_missing_side(tmp_path):
+    zact_folder(tmp_path, {3: (2.0, 1.5)})
+    (tmp_path / "zact_cm_15_n.txt").unlink()
+    with pytest.raises(BenchError):
+        zact(tmp_path)
+
+
+@pytest.mark.parametrize("ratios", [(0.1, 0.3), (0.3, 0.1)])
+def test_even_mode_worst_code_in_both_orders(tmp_path, ratios):
+    zact_folder(tmp_path, {3: (2.0, 1.5)}, cm_ratio=ratios)
+    assert dict(zact(tmp_path))["cm_margin"] == pytest.approx(0.3, rel=1e-6)
 
 
 @pytest.mark.parametrize("margins", [{3: (2.0, 1.5), 9: (1.7, 1.9)},

@@ -515,3 +515,18 @@ earlier tail reached its normal tail current). The tail of the previous
 sign-off gives the same vbn in the same ss_cold samples and also loses the
 operating point at ff, so these come from the cell and the solver, not from
 this change. The rise units carry under 0.2 mA a side at -40 C.
+
+## 33 Even-mode tank conductance read as negative in three mismatch samples
+
+The sign-off run on the tail of entry 32 lost the negres row's value in
+samples 5, 21 and 24 at ff, 1.62 V: the zact post script refused an
+even-mode tank conductance of -7.6 mS at 235 GHz, code 0. The plain
+common-mode drive put equal currents on both sides and took the current
+over the mean voltage. With mismatch the sides differ, the drive also
+excites a sharp odd resonance near 235 GHz, and that ratio is then no
+admittance of the mode. The tail of the previous sign-off shows the same
+resonance in sample 5 at 236 GHz, where the 1 GHz grid happened to read a
+positive value. The zact bench now drives each side alone, the post script
+builds both two-ports and takes the sum of each matrix's entries, and the
+tank's even-mode conductance stays positive (8.5 mS least in sample 5). The
+nominal cm_margin is the same to five digits (0.63227 at ff, 1.62 V).
