@@ -31,7 +31,7 @@ rise overshoots the tail current and passes the 1.6 V Vce limit at ff
 ## Results
 
 The figures below come from `signoff run signoff/howlo.toml` in the run of
-`.ci/run` on a clean clone on 2026-12-23. Core, varactor and bank are
+`.ci/run` on a clean clone on 2026-12-24. Core, varactor and bank are
 extracted from their drawn layouts (capacitance only), the estimated wiring
 of every tank branch is in series, and tail and buffer are schematic. The
 model row holds the Python model, fitted from block runs at each corner,
@@ -43,27 +43,32 @@ crossings.
 
 | row | limit | worst figure (extracted cells, wiring in series) | where | status |
 |-----|-------|--------------------------------------------------|-------|--------|
-| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.68 GHz | ss, 125 C | out of reach, pending |
-| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.341 | ss_cold, 30 samples | met |
-| startup | <= 3 ns | 0.61 ns | ss | met |
-| pout per side | >= -12 dBm | -11.0 dBm | ss_cold | met |
-| vce (npn13G2) | <= 1.6 V | 1.421 V | ff | met |
-| lv_stress (sg13_lv) | <= 1.32 V | 1.262 V | ff | met |
-| power | <= 60 mW | 34.7 mW | tt | met |
+| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.57 GHz | ss, 125 C | out of reach, pending |
+| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.368 | ss, 30 samples | met |
+| startup | <= 3 ns | 0.75 ns | ss | met |
+| pout per side | >= -12 dBm | -10.7 dBm | ss_cold | met |
+| vce (npn13G2) | <= 1.6 V | 1.430 V | ff | met |
+| lv_stress (sg13_lv) | <= 1.32 V | 1.263 V | ff | met |
+| power | <= 60 mW | 34.9 mW | tt | met |
 | model (model against transistors) | <= 0.4 GHz | 0.027 GHz | ff | met |
 | main_tt (band selection) | >= 0.5 GHz | 0.528 GHz | tt | met |
-| main (band selection) | >= 0.5 GHz | -2.68 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
-| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.1 dBc/Hz | ss_cold | met |
-| pushing (stretch) | <= 0.5 GHz/V | 1.30 GHz/V | ss | missed |
-| cm_margin (own) | < 0.8 | 0.566 | ff | met |
-| cm_decay (own) | < 0.5 | 0.055 | ff | met |
-| negres_ss27 (own) | >= 1.2 | 1.347 | ss, 27 C, 30 samples | met |
+| main (band selection) | >= 0.5 GHz | -2.57 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
+| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.8 dBc/Hz | ss_cold | met |
+| pushing (stretch) | <= 0.5 GHz/V | 1.23 GHz/V | ss | missed |
+| cm_margin (own) | < 0.8 | 0.632 | ff | met |
+| cm_decay (own) | < 0.5 | 0.073 | ff | met |
+| negres_ss27 (own) | >= 1.2 | 1.360 | ss, 27 C, 30 samples | met |
+| pout_crossed (own) | >= -12 dBm | -11.5 dBm | ss transistors, bcs passives, 1.62 V, -40 C | met |
 | bank_q (own) | >= 5 | 6.23 | ss | met |
-| ref_startup (own) | <= 1 % | 0.0005 % | ff | met |
+| ref_startup (own) | <= 1 % | 0.0004 % | ff | met |
 | ref_stability (own) | <= 10 % | 0.85 % | ff | met |
 
+Output power is read at code 15 with vtune = 0.2 V as well as at VDD/2,
+because it is lowest there, and the own row pout_crossed holds it where
+slow transistors meet fast resistors and capacitors at -40 C.
+
 Coverage is out of reach after four recorded attempts (design failures).
-The bank's ratio of code 0 to code 15 is 1.021 against about 1.097 that the
+The bank's ratio of code 0 to code 15 is 1.021 against about 1.095 that the
 corners need, and the coverage frontier of the datasheet shows that no bank
 that holds the margin in mismatch comes near it. The tank's wiring passes a
 third of the re-centred 20.4 pH coil on the varactor's branch and a tenth

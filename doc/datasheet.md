@@ -59,9 +59,9 @@ and HBTs), ff (1.98 V, -40 C, bcs) and ss_cold (1.62 V, -40 C, wcs).
 | reference current | | 200 | | uA |
 | supply rise time, 0 V to the operating supply | 10 | | | us |
 
-With a 10 us rise the tail current overshoots its final value by 0.09 % at
+With a 10 us rise the tail current overshoots its final value by 0.12 % at
 ff (one run at ff of a copy of the tailop bench whose supply and reference
-ramps take 10 us, schematic tail block). A faster rise makes the tail
+ramps take 10 us, schematic tail block, 2026-12-24). A faster rise makes the tail
 current overshoot at power-up and fails the vce row at ff (with a 1 ns rise
 the same bench put 1.76 V on xfirst_unit, the first-stage tail of the
 rising line's amplifier).
@@ -76,16 +76,21 @@ size beside the device. The blocks are summarised below.
 | core | two npn13G2 of Nx = 4 a side (eight emitters), C1 = 50 fF base to emitter, C2 = 96 fF emitter to ground |
 | varactor | four units a side, each one npn13G2 of Nx = 6 used as a collector-base junction (emitter tied to base) behind a 178 fF coupling cap, fed from vvb through 10 kohm |
 | bank | bit i has 2^i cap_cmim units of the MIM minimum area (1.14 x 1.145 um) a side, one sg13_lv switch between the bottom plates (4.0, 8.2, 16.9 and 34.2 um), a 0.970 gate divider with an RF bypass, and plate bias that moves from vdb (off) to vsw (on) |
-| tail | flat reference loop on iref (line vbf), a Brokaw cell with a two-stage amplifier for the rising line vbn, two flat and seven rising legs a side, vb = VDD - 0.1 V, a Vbe-referred vvb, vsw and vdb |
+| tail | flat reference loop on iref (line vbf), a Brokaw cell with a two-stage amplifier for the rising line vbn, three flat and six rising legs a side, vb = VDD - 0.1 V, a Vbe-referred vvb, vsw and vdb |
 | buffer | one Nx = 2 follower a side, one Nx = 2 sink a side on vbf, 250 fF output coupling |
 | coil | 20.4 pH a side in the odd mode, k = 0.3, Q = 15 at 77 GHz, centre tap through about 75 ohm of rppd |
 | wiring | series inductance and resistance of every tank branch, with the wire's capacitance at both ends (section 4.1) |
 
-The tail current per side is the sum of two legs on the flat line, which
-hold 3.4 mA to 3.9 mA over the corners, and seven legs on the rising line,
-which add about 0.15 mA at -40 C, 2.0 mA at 27 C and 7.7 mA at ss, 125 C
-(section 11). Every leg is on at every code. A third flat leg raised the swing at ff, -40 C until a varactor
-junction saw 1.65 V (stress, cells extracted). The buffer is the second
+The tail current per side is the sum of three legs on the flat line, which
+carry 3.7 mA to 4.2 mA over the corners, and six legs on the rising line,
+which add about 0.13 mA at -40 C, 1.7 mA at 27 C and 6.7 mA at ss, 125 C
+(operating point of the schematic tail block). Every leg is on at every
+code. The third flat leg has a 2 um by 3 um rppd, which adds about 0.33 mA
+at every corner for the output power at slow transistors with fast
+passives, -40 C (section 10). It took the place of a seventh rising leg, so
+each emitter node carries nine legs, because a tenth lowered the band by
+about 0.1 GHz. A third full flat leg raised the swing at ff, -40 C until a
+varactor junction saw 1.65 V (stress, cells extracted). The buffer is the second
 sign-off design's. A follower of Nx = 1 lowered the margin at code 15, ss,
 125 C by 0.008 instead of raising it and lost 2.3 dB of pout at ss_cold
 (zact and tran, schematic), so the buffer keeps its Nx = 2 follower and
@@ -187,21 +192,21 @@ failures.
 
 The tank was sized at the binding corner from block benches. The runs below
 are `make budget` (design/budget.toml, outside CI) on the final netlist, with
-core, varactor and bank extracted and the wiring in series, on 2026-12-23.
+core, varactor and bank extracted and the wiring in series, on 2026-12-24.
 
 ### 5.1 Margin against tail current
 
 The table below gives the margin at code 15, ss, 1.62 V, 125 C with extra
 current drawn from both emitters by a bench sink (tailsweep bench). The
-built tail gives 11.1 mA a side there.
+built tail gives 10.4 mA a side there.
 
 | extra current a side (mA) | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 |
 |---------------------------|---|---|---|---|---|----|----|----|
-| margin, worst tuning end | 1.467 | 1.521 | 1.560 | 1.589 | 1.612 | 1.629 | 1.643 | 1.652 |
+| margin, worst tuning end | 1.447 | 1.508 | 1.552 | 1.585 | 1.610 | 1.629 | 1.644 | 1.655 |
 
-The core's negative conductance grows from 8.4 mS to 9.5 mS over that span,
+The core's negative conductance grows from 8.3 mS to 9.5 mS over that span,
 so more current still adds margin, but the rising legs that carry it also
-carry the tail's spread in mismatch (section 9), and a third flat leg puts
+carry the tail's spread in mismatch (section 9), and a third full flat leg puts
 1.65 V on a varactor junction at ff.
 
 ### 5.2 Bank unit figure of merit
@@ -267,28 +272,28 @@ listed below.
 
 | figure | value |
 |--------|-------|
-| resonance, worst tuning end | 73.58 GHz at vtune = 0.2 V |
-| margin, macro (zact) and from the blocks | 1.467, 1.452 |
-| shares of the tank: core, varactor, bank, buffer | 0.349, 0.432, 0.169, 0.050 |
+| resonance, worst tuning end | 73.53 GHz at vtune = 0.2 V |
+| margin, macro (zact) and from the blocks | 1.447, 1.431 |
+| shares of the tank: core, varactor, bank, buffer | 0.350, 0.432, 0.168, 0.050 |
 | Q of varactor, bank (on), buffer and coil | 16.8, 7.3, 7.0, 14.3 |
-| k of the core, 0 to 4 mA extra a side | 0.524 to 0.573 |
+| k of the core, 0 to 4 mA extra a side | 0.515 to 0.570 |
 | ratio of code 0 to code 15, built | 1.021 |
-| ratio that the corners need | 1.097 |
-| bank scale and ratio at the mismatch floor (1.36) | 1.24, 1.025 |
-| the same with the switch gates at 1.25 V | ratio 1.032, margin 1.503 at the built bank |
+| ratio that the corners need | 1.095 |
+| bank scale and ratio at the mismatch floor (1.36) | 1.19, 1.024 |
+| the same with the switch gates at 1.25 V | ratio 1.031, margin 1.482 at the built bank |
 
 The corners need 1.013 times the spread of code 0 from ff, -40 C at
-vtune = 0.2 V (80.47 GHz) to ss, 125 C at VDD - 0.2 V (74.30 GHz), both from
+vtune = 0.2 V (80.45 GHz) to ss, 125 C at VDD - 0.2 V (74.43 GHz), both from
 the coverage run of the sign-off. The mismatch floor is the nominal margin
 that held 1.2 in the negres row's 30 samples with the earlier rising line
-(1.466 nominal, 1.306 worst). With the present rising line the worst of
-those samples is 1.387 at 1.467 nominal, and the floor is kept at 1.36.
+(1.466 nominal, 1.306 worst). With the present tail the worst of those
+samples is 1.368 at 1.447 nominal, and the floor is kept at 1.36.
 
 ![Coverage frontier](plots/frontier.png)
 
-The design sits 0.09 above the floor. A bank 1.24 times larger would put it
-on the floor for 0.004 more ratio, about 0.15 GHz of coverage, but its
-larger step would take main_tt's 0.025 GHz of spare, so the bank is held.
+The design sits 0.09 above the floor. A bank 1.19 times larger would put it
+on the floor for 0.003 more ratio, about 0.1 GHz of coverage, but its
+larger step would take main_tt's 0.028 GHz of spare, so the bank is held.
 Even at the floor with the gates at 1.25 V the ratio stays near 1.03, so
 coverage is out of reach for this topology, kit and coil Q. The levers
 measured and the coverage table are recorded in the design failures (coverage,
@@ -305,67 +310,73 @@ about 8 %.
 
 ## 6 Performance
 
-The figures below are from `signoff run signoff/howlo.toml` on 2026-12-23
+The figures below are from `signoff run signoff/howlo.toml` on 2026-12-24
 (the run of `.ci/run` on a clean clone), with core, varactor and bank
 extracted and the wiring in series. Each row is the worst over the corners
 that the row names.
 
 | row | limit | worst | where | status |
 |-----|-------|-------|-------|--------|
-| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.68 GHz | ss, 125 C | out of reach, pending |
-| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.341 | ss_cold, 30 samples | met |
-| startup | <= 3 ns | 0.61 ns | ss | met |
-| pout per side | >= -12 dBm | -11.0 dBm | ss_cold | met |
-| vce (npn13G2) | <= 1.6 V | 1.421 V | ff | met |
-| lv_stress (sg13_lv) | <= 1.32 V | 1.262 V | ff | met |
-| power | <= 60 mW | 34.7 mW | tt | met |
+| coverage (margin to 77 GHz) | >= 0.5 GHz | -2.57 GHz | ss, 125 C | out of reach, pending |
+| negres (-Re Y_core / Re Y_tank) | >= 1.2 | 1.368 | ss, 30 samples | met |
+| startup | <= 3 ns | 0.75 ns | ss | met |
+| pout per side | >= -12 dBm | -10.7 dBm | ss_cold | met |
+| vce (npn13G2) | <= 1.6 V | 1.430 V | ff | met |
+| lv_stress (sg13_lv) | <= 1.32 V | 1.263 V | ff | met |
+| power | <= 60 mW | 34.9 mW | tt | met |
 | model (model against transistors) | <= 0.4 GHz | 0.027 GHz | ff | met |
 | main_tt (band selection) | >= 0.5 GHz | 0.528 GHz | tt | met |
-| main (band selection) | >= 0.5 GHz | -2.68 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
-| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.1 dBc/Hz | ss_cold | met |
-| pushing (stretch) | <= 0.5 GHz/V | 1.30 GHz/V | ss | missed |
-| cm_margin (own) | < 0.8 | 0.566 | ff | met |
-| cm_decay (own) | < 0.5 | 0.055 | ff | met |
-| negres_ss27 (own) | >= 1.2 | 1.347 | ss, 27 C, 30 samples | met |
+| main (band selection) | >= 0.5 GHz | -2.57 GHz (the trim finds no code) | ss | missed at ss, ff and ss_cold, pending |
+| phase_noise (stretch, model estimate) | <= -85 dBc/Hz | -90.8 dBc/Hz | ss_cold | met |
+| pushing (stretch) | <= 0.5 GHz/V | 1.23 GHz/V | ss | missed |
+| cm_margin (own) | < 0.8 | 0.632 | ff | met |
+| cm_decay (own) | < 0.5 | 0.073 | ff | met |
+| negres_ss27 (own) | >= 1.2 | 1.360 | ss, 27 C, 30 samples | met |
+| pout_crossed (own) | >= -12 dBm | -11.5 dBm | ss transistors, bcs passives, -40 C | met |
 | bank_q (own) | >= 5 | 6.23 | ss | met |
-| ref_startup (own) | <= 1 % | 0.0005 % | ff | met |
+| ref_startup (own) | <= 1 % | 0.0004 % | ff | met |
 | ref_stability (own) | <= 10 % | 0.85 % | ff | met |
 
-The vce figure belongs to the Vbe multiplier of the plate bias (tail block)
-at code 15, 179 mV below the limit. The varactor junctions, which set it in
-trials with a third flat tail leg, stay lower. The rectified shift at ff,
--40 C, vtune = 0.2 V is 1.3 mV on vvb and 4.3 mV on the varactor bases
-(stress).
+Output power is lowest at code 15 with vtune = 0.2 V, where the tank's
+capacitance is largest, so the tran bench reads it there as well as at
+vtune = VDD/2. The pout_crossed row holds the same case at ss_cold's
+transistors and temperature with the bcs resistor and capacitor sections,
+where the flat legs carry least (section 10).
+
+The vce figure belongs to a varactor unit at code 0, 170 mV below the
+limit. The rectified shift at ff, -40 C, vtune = 0.2 V is 2.6 mV on vvb and
+8.4 mV on the varactor bases (stress).
 
 The per-corner figures of the main benches are given in the following table.
-Frequencies, swing and the large-signal ratio come from transients at
-vtune = VDD/2 (tran) and at the tuning ends (coverage), power is the larger
-of codes 0 and 15, and the margin is the worst of 30 mismatch samples at
-1.62 V.
+Frequencies and swing come from transients at vtune = VDD/2 (tran), pout,
+start-up and power are the worst of codes 0 and 15 at vtune = VDD/2 and
+code 15 at vtune = 0.2 V, and the margin is the worst of 30 mismatch
+samples at 1.62 V.
 
 | corner | f code 0 (GHz) | f code 15 (GHz) | swing code 0, 15 (V) | start-up (ns) | pout (dBm) | power (mW) | worst margin, 30 samples |
 |--------|----------------|-----------------|----------------------|---------------|------------|------------|--------------------------|
-| tt | 78.22 | 76.91 | 0.39, 0.33 | 0.48 | -5.9 | 34.7 | 1.648 |
-| ss | 74.02 | 73.09 | 0.44, 0.38 | 0.61 | -5.7 | 48.9 | 1.387 |
-| ff | 81.47 | 80.02 | 0.39, 0.36 | 0.43 | -5.3 | 32.9 | 1.901 |
-| ss_cold | 76.05 | 74.83 | 0.21, 0.16 | 0.72 | -11.0 | 24.0 | 1.341 |
+| tt | 78.22 | 76.91 | 0.39, 0.33 | 0.53 | -6.2 | 34.9 | 1.660 |
+| ss | 74.15 | 73.18 | 0.42, 0.36 | 0.75 | -6.4 | 46.4 | 1.368 |
+| ff | 81.44 | 79.99 | 0.42, 0.40 | 0.46 | -5.3 | 34.1 | 1.932 |
+| ss_cold | 76.06 | 74.85 | 0.23, 0.18 | 0.75 | -10.7 | 25.0 | 1.377 |
 
 Coverage and the large-signal ratio at vtune = 0.2 V from the coverage bench
 at each process corner and temperature end are listed below.
 
 | corner | temperature | coverage margin (GHz) | best code | ratio code 0 | ratio code 15 |
 |--------|-------------|-----------------------|-----------|--------------|---------------|
-| tt | -40 C | 0.45 | 15 | 0.972 | 0.975 |
-| tt | 125 C | -0.11 | 0 | 0.957 | 0.961 |
-| ss | -40 C | -0.67 | 0 | 0.984 | 0.987 |
-| ss | 125 C | -2.68 | 0 | 0.974 | 0.979 |
-| ff | -40 C | -2.15 | 15 | 0.956 | 0.959 |
-| ff | 125 C | -0.43 | 15 | 0.941 | 0.946 |
+| tt | -40 C | 0.45 | 15 | 0.969 | 0.973 |
+| tt | 125 C | 0.06 | 0 | 0.960 | 0.964 |
+| ss | -40 C | -0.66 | 0 | 0.982 | 0.985 |
+| ss | 125 C | -2.57 | 0 | 0.976 | 0.981 |
+| ff | -40 C | -2.12 | 15 | 0.953 | 0.956 |
+| ff | 125 C | -0.61 | 15 | 0.945 | 0.949 |
 
 The swing is set by the tail current and the tank's loss. At ss_cold the
-tail is 3.6 mA a side, nearly all of it from the flat legs, which leaves
-pout 1.0 dB above its limit. The large-signal ratio (transient over small-signal
-frequency at vtune = 0.2 V) follows the excess margin, as in the first cut.
+tail is 3.9 mA a side, nearly all of it from the flat legs, which leaves
+pout 1.3 dB above its limit. The large-signal ratio (transient over
+small-signal frequency at vtune = 0.2 V) follows the excess margin, as in
+the first cut.
 
 The start-up at ss, the corner that the start-up row names, is shown below
 (tran, code 0, extracted cells).
@@ -419,10 +430,10 @@ bench, extracted cells, at the corner's own temperature and supply).
 
 | corner | Cbc (fF) | c_s (fF) | f_g (GHz) | vvb (V) | varactor span, 0.2 V to VDD - 0.2 V (fF) | bit 0 step (fF) | varactor fit rms (fF) |
 |--------|----------|----------|-----------|---------|------------------------------------------|-----------------|-----------------------|
-| tt | 17.32 | 116.06 | 96.56 | 0.536 | 8.13 | 0.635 | 0.005 |
-| ss | 20.82 | 158.78 | 96.27 | 0.375 | 9.99 | 0.605 | 0.004 |
-| ff | 14.90 | 86.93 | 101.74 | 0.651 | 6.90 | 0.593 | 0.006 |
-| ss_cold | 18.64 | 110.43 | 74.86 | 0.611 | 7.70 | 0.605 | 0.004 |
+| tt | 17.33 | 116.59 | 97.31 | 0.536 | 8.13 | 0.635 | 0.005 |
+| ss | 20.76 | 154.52 | 93.58 | 0.375 | 9.99 | 0.605 | 0.004 |
+| ff | 14.88 | 87.73 | 105.42 | 0.651 | 6.90 | 0.593 | 0.006 |
+| ss_cold | 18.66 | 113.13 | 78.18 | 0.611 | 7.70 | 0.605 | 0.004 |
 
 ### 7.3 Model against transistors
 
@@ -436,10 +447,10 @@ figures of the sign-off run are listed below.
 
 | corner | f code 0 (GHz) | f code 15 (GHz) | error before scaling (GHz) | scaled, worst of 16 codes (GHz) | worst code | scaled, tuning ends (GHz) |
 |--------|----------------|-----------------|----------------------------|---------------------------------|------------|---------------------------|
-| tt | 80.472 | 78.901 | 0.395 | 0.0211 | 10 | 0.0343 |
-| ss | 75.808 | 74.553 | 0.125 | 0.0110 | 10 | 0.0043 |
-| ff | 85.285 | 83.564 | 0.876 | 0.0272 | 10 | 0.0973 |
-| ss_cold | 77.320 | 75.857 | 0.233 | 0.0128 | 10 | 0.0156 |
+| tt | 80.507 | 78.935 | 0.457 | 0.0211 | 10 | 0.0347 |
+| ss | 75.759 | 74.503 | 0.096 | 0.0109 | 10 | 0.0041 |
+| ff | 85.521 | 83.790 | 0.894 | 0.0273 | 10 | 0.1004 |
+| ss_cold | 77.470 | 76.006 | 0.212 | 0.0128 | 10 | 0.0171 |
 
 ![Tuning at every corner, model and macro](plots/tuning.png)
 
@@ -449,15 +460,15 @@ The trim scales the model to transient readings rather than small-signal
 resonances. `make modeltran` (design/budget.toml, outside CI) repeats the
 comparison against 1.5 ns transients of the macro at all 16 codes, frequency
 from the last 40 cycles, with the model fitted at each corner and scaled to
-the transients at codes 0 and 15. Its run of 2026-12-23 (runs/model_tran.txt,
+the transients at codes 0 and 15. Its run of 2026-12-24 (runs/model_tran.txt,
 extracted cells, wiring in series) is listed below.
 
 | corner | f code 0 (GHz) | f code 15 (GHz) | error before scaling (GHz) | scaled, worst of 16 codes (GHz) | worst code |
 |--------|----------------|-----------------|----------------------------|---------------------------------|------------|
-| tt | 78.217 | 76.906 | 2.650 | 0.030 | 8 |
-| ss | 74.022 | 73.086 | 1.912 | 0.016 | 8 |
-| ff | 81.465 | 80.021 | 4.696 | 0.069 | 8 |
-| ss_cold | 76.054 | 74.827 | 1.499 | 0.020 | 8 |
+| tt | 78.218 | 76.910 | 2.746 | 0.031 | 8 |
+| ss | 74.139 | 73.170 | 1.717 | 0.015 | 8 |
+| ff | 81.436 | 79.990 | 4.979 | 0.075 | 8 |
+| ss_cold | 76.059 | 74.846 | 1.624 | 0.021 | 8 |
 
 The error before scaling is the large-signal drop (2 to 6 %), which the
 scaling takes up because it changes little from code 0 to code 15.
@@ -483,10 +494,10 @@ cells).
 
 | corner | loaded Q | noise factor | signal power (dBm) | L(1 MHz) (dBc/Hz) |
 |--------|----------|--------------|--------------------|-------------------|
-| tt | 13.02 | 5.68 | -0.5 | -93.3 |
-| ss | 11.29 | 7.16 | 2.2 | -93.0 |
-| ff | 14.64 | 4.46 | -1.5 | -95.1 |
-| ss_cold | 11.85 | 4.41 | -5.4 | -90.1 |
+| tt | 13.03 | 5.57 | -0.3 | -93.5 |
+| ss | 11.26 | 6.83 | 1.8 | -92.8 |
+| ff | 14.67 | 4.54 | -0.9 | -95.7 |
+| ss_cold | 11.90 | 4.52 | -4.5 | -90.8 |
 
 The kit's rppd resistors make thermal noise in .noise: one bias resistor of
 the varactor alone reads 0.996 to 0.997 of 4 k T R at every corner (model
@@ -501,14 +512,14 @@ Its record is kept in `runs/`: `mc_200.txt` (the summary), `mc_200.csv`
 and `mc_200_27c.csv` (every sample), and `mc_200_below.csv` and
 `mc_200_27c_below.csv` (every sample below 1.2 or failed).
 
-The run of 2026-12-23 (`make mc N=200`, extracted cells, wiring in series)
+The run of 2026-12-24 (`make mc N=200`, extracted cells, wiring in series)
 gave the figures below for the worst of 16 codes and both tuning ends in
 each sample.
 
 | condition | samples | with a margin | least | greatest | mean | sigma | below 1.2 | failed |
 |-----------|---------|---------------|-------|----------|------|-------|-----------|--------|
-| ss, 1.62 V, 125 C | 200 | 200 | 1.342 (sample 42) | 1.547 | 1.462 | 0.035 | 0 | 0 |
-| ss, 1.62 V, 27 C | 200 | 200 | 1.289 (sample 42) | 1.502 | 1.418 | 0.037 | 0 | 0 |
+| ss, 1.62 V, 125 C | 200 | 200 | 1.319 (sample 42) | 1.526 | 1.442 | 0.035 | 0 | 0 |
+| ss, 1.62 V, 27 C | 200 | 200 | 1.302 (sample 42) | 1.511 | 1.426 | 0.036 | 0 | 0 |
 
 Every sample found its operating point. The first 30 samples of each
 condition are those of the sign-off's negres and negres_ss27 rows.
@@ -520,10 +531,10 @@ signoff/howlo.toml zact --corner ss --at vdd=1.62 --at temp=T --samples 30`).
 
 | temperature | -40 C | 0 C | 27 C | 60 C | 125 C |
 |-------------|-------|-----|------|------|-------|
-| least margin of 30 samples | 1.341 | 1.328 | 1.347 | 1.378 | 1.387 |
+| least margin of 30 samples | 1.377 | 1.357 | 1.360 | 1.374 | 1.368 |
 
-The least margin at 1.62 V lies near 0 C, where the rising legs carry
-little current and the flat legs set the tail. The spread of the tail
+The least margin at 1.62 V lies between 0 C and 27 C, where the rising legs
+carry little current and the flat legs set the tail. The spread of the tail
 current in mismatch is given in section 11.
 
 ## 10 Crossings
@@ -532,23 +543,29 @@ Each block's shortest bench was run once at the crossings of the
 specification's ranges by `make crossings` (design/crossings.toml, outside
 CI), with core, varactor and bank extracted. The corners are ss at 1.62 V,
 -40 C (x_ss_cold), ff at 1.62 V, 125 C with bcs passives (x_ff_hot_low), ff
-transistors with wcs passives at 1.98 V, -40 C (x_ff_wcs) and ss transistors
-with bcs passives at 1.62 V, 125 C (x_ss_bcs).
+transistors with wcs passives at 1.98 V, -40 C (x_ff_wcs), and ss
+transistors with bcs passives at 1.62 V, 125 C (x_ss_bcs) and at 1.62 V,
+-40 C (x_ss_bcs_cold).
 
-The figures of the run (runs/crossings.txt, 2026-12-23) are listed below.
+The figures of the run (runs/crossings.txt, 2026-12-24) are listed below.
+Start-up, pout and power are the worst of codes 0 and 15 at vtune = VDD/2
+and code 15 at vtune = 0.2 V.
 
-| corner | zact margin, 16 codes | bank q_on_lsb | tail a side (mA) | tailop start-up error (%) | step overshoot (%) | tran start-up (ns) | pout (dBm) | power (mW) | cm_decay |
-|--------|-----------------------|---------------|------------------|---------------------------|--------------------|--------------------|------------|------------|----------|
-| x_ss_cold | 1.409 | 6.44 | 3.6 | 0.0002 | 0.52 | 0.72 | -11.0 | 24.0 | 0.01 |
-| x_ff_hot_low | 1.978 | 7.89 | 12.0 | 0.0001 | 0.66 | 0.35 | -3.9 | 52.4 | 0.006 |
-| x_ff_wcs | 2.034 | 10.20 | 4.5 | 0.0002 | 0.71 | 0.41 | -4.6 | 35.4 | 0.07 |
-| x_ss_bcs | 1.404 | 7.17 | 10.3 | 0.0004 | 0.44 | 0.65 | -6.3 | 45.7 | 0.03 |
+| corner | zact margin, 16 codes | even-mode margin | bank q_on_lsb | tail a side (mA) | tailop start-up error (%) | step overshoot (%) | tran start-up (ns) | pout (dBm) | power (mW) | cm_decay |
+|--------|-----------------------|------------------|---------------|------------------|---------------------------|--------------------|--------------------|------------|------------|----------|
+| x_ss_cold | 1.447 | 0.003 | 6.44 | 3.92 | 0.0001 | 0.53 | 0.75 | -10.7 | 25.0 | 0.011 |
+| x_ff_hot_low | 1.961 | 0.011 | 7.89 | 11.17 | 0.0001 | 0.67 | 0.41 | -4.1 | 49.5 | 0.005 |
+| x_ff_wcs | 2.058 | 0.763 | 10.20 | 4.81 | 0.0003 | 0.71 | 0.43 | -4.6 | 36.7 | 0.090 |
+| x_ss_bcs | 1.386 | -0.004 | 7.17 | 9.59 | 0.0001 | 0.44 | 0.86 | -7.2 | 43.5 | 0.026 |
+| x_ss_bcs_cold | 1.407 | 0.003 | 7.40 | 3.51 | 0.0003 | 0.93 | 0.83 | -11.5 | 23.0 | 0.016 |
 
 Every block works at every crossing and every row that the specification sets
-at all corners holds there. The supply power stays below 60 mW at all four
-(52.4 mW at ff, 1.62 V, 125 C, where the tail rises with temperature on fast
-devices). The even-mode margin reaches 0.706 at x_ff_wcs, below the
-project's 0.8. No case needed a new row.
+at all corners holds there. The lowest output power is at x_ss_bcs_cold,
+where the fast resistors lower the flat legs' current and the rising legs
+are nearly off. The own row pout_crossed holds that case in the sign-off
+(section 6). The supply power stays below 60 mW at all five (49.5 mW at ff,
+1.62 V, 125 C). The even-mode margin reaches 0.763 at x_ff_wcs, below the
+project's 0.8.
 
 ## 11 Bias
 
@@ -557,10 +574,10 @@ block) are listed below, from the same sign-off run.
 
 | corner | tail a side (mA) | buffer sink a side (mA) | bias (mA) | vb (V) | vbf (V) | vbn (V) | vvb (V) | vsw (V) | vdb (V) |
 |--------|------------------|-------------------------|-----------|--------|---------|---------|---------|---------|---------|
-| tt | 5.56 | 2.89 | 2.17 | 1.704 | 0.974 | 0.831 | 0.536 | 0.094 | 0.558 |
-| ss | 11.10 | 2.78 | 2.30 | 1.525 | 0.919 | 0.859 | 0.375 | 0.082 | 0.507 |
-| ff | 4.02 | 3.06 | 2.28 | 1.871 | 1.005 | 0.809 | 0.651 | 0.106 | 0.597 |
-| ss_cold | 3.61 | 2.83 | 1.74 | 1.545 | 1.046 | 0.827 | 0.611 | 0.079 | 0.571 |
+| tt | 5.62 | 2.89 | 2.18 | 1.704 | 0.974 | 0.831 | 0.536 | 0.094 | 0.558 |
+| ss | 10.36 | 2.78 | 2.30 | 1.526 | 0.919 | 0.859 | 0.375 | 0.082 | 0.507 |
+| ff | 4.33 | 3.06 | 2.28 | 1.871 | 1.005 | 0.810 | 0.651 | 0.106 | 0.597 |
+| ss_cold | 3.92 | 2.82 | 1.74 | 1.545 | 1.046 | 0.827 | 0.611 | 0.079 | 0.571 |
 
 vvb falls by about 1.4 mV/K, and the buffer sinks stay within 11 % of each
 other over the corners.
@@ -572,16 +589,36 @@ whatever its Nx. The cell runs at about 80 uA a branch at 27 C with about
 28 mV of VT ln 32 left after its inject current, and its common resistor is
 rsil, whose drop rises by 0.31 %/K and sets the steepness of the rise legs.
 The tail current a side in mismatch at 1.62 V is listed below (tailop,
-40 samples, the tail_spread row of design/budget.toml, schematic tail).
+40 samples, the tail_spread row of design/budget.toml, schematic tail,
+2026-12-24).
 
 | condition | least (mA) | greatest (mA) | sigma (mA) |
 |-----------|------------|---------------|------------|
-| ss, 27 C | 4.61 | 5.77 | 0.28 |
-| ss, 125 C | 9.58 | 11.87 | 0.59 |
+| ss, 27 C | 4.74 | 5.80 | 0.26 |
+| ss, 125 C | 9.02 | 11.06 | 0.52 |
 
 The earlier cell ran at 3.5 uA a branch with about 3 mV left, and the same
 bench gave 3.6 mA to 8.1 mA (sigma 0.98 mA) at ss, 27 C, with the cell off
 in one of 40 samples.
+
+The cell's amplifier loop is compensated by a 50 um Miller capacitor with a
+2.6 kohm zero resistor and a 60 um capacitor on vbn. Broken at the base of
+xshunt and measured by double injection (scratch runs of the schematic
+tail block at the four corners and at four crossings), it crosses over at
+0.15 GHz to 0.20 GHz with 52 to 76 degrees of phase margin, the least at
+ff, 1.62 V, 125 C. The tailop bench steps a 20 uA load on vbn with a
+10 ps edge in 5 ps steps. A ring would ride on the loop's slow recovery
+and never pass the final value, so the bench counts any fall after a
+rebound as overshoot as well. No corner shows a ring, and ref_stability
+(section 6) is the flat loop's figure.
+
+In tailop mismatch runs of 20 samples at -40 C, made with the present
+cell and loop on a trial of the flat legs (design failures, entry 32), two
+samples at ss_cold and two at ff settle with vbn 0.09 V to 0.24 V below
+nominal and the cell off, one more at ss_cold sits 0.04 V low, and four at
+ff find no operating point. The rising legs carry under 0.2 mA a side at
+-40 C. The tail of the previous sign-off gives the same vbn in the same
+ss_cold samples and also loses the operating point in ff samples.
 
 ## 12 Layout and area
 
@@ -637,9 +674,9 @@ the bandsel bench measured 0.528 GHz on the macro at that code.
 
 The code is valid at the temperature and supply passed to the trim, and the
 band selection must run again when either moves. For example code 11,
-picked at tt, 1.8 V, 27 C, spans 74.76 GHz to 76.12 GHz when the die reaches
-125 C, which loses 77 GHz, and holds 77 GHz by 0.12 GHz at -40 C and by
-0.41 GHz at 1.62 V (coverage bench at tt, extracted cells).
+picked at tt, 1.8 V, 27 C, spans 74.91 GHz to 76.27 GHz when the die reaches
+125 C, which loses 77 GHz, and holds 77 GHz by 0.13 GHz at -40 C and by
+0.41 GHz at 1.62 V (coverage bench at tt, extracted cells, 2026-12-24).
 
 The bandsel bench runs this procedure on the macro at every corner: it reads
 transients at codes 0 and 15, calls the trim with the corner's temperature
@@ -653,9 +690,10 @@ Each figure is printed by one bench, as listed below.
 | bench | kind | figures |
 |-------|------|---------|
 | zact | deck, .ac | Y_core and Y_tank over 16 codes and both tuning ends, zact.margin, zact.cm_margin |
-| tran | deck, transient | frequency, swing, start-up, pout, supply power at codes 0 and 15, even-mode decay |
+| tran | deck, transient | frequency, swing, start-up, pout, supply power at codes 0 and 15 at vtune = VDD/2 and at code 15, vtune = 0.2 V, even-mode decay |
 | stress | command | peak Vce of every npn13G2 and peak voltage of every sg13_lv terminal pair at codes 0, 1 and 15, rectified shift of vvb and of the varactor bases at vtune = 0.2 V |
 | coverage | command | f_ss edges of all codes scaled by transients at codes 0 and 15, coverage.margin_ghz, large-signal ratios |
+| crossing | command | pout, frequency and swing at code 15, vtune = 0.2 V with the corner's resistor and capacitor sections turned to their other extreme |
 | bandsel | command | readings at codes 0 and 15, the trim's code (or the code it finds nearest when it refuses) and that code's transient edges, bandsel.margin_ghz |
 | model | command | block runs, the fitted parameters, the model against the macro's small-signal resonance at every code (model.max_err_ghz), the phase-noise estimate (model.pn_1mhz_dbc) and the rppd noise check |
 | push | deck, .ac | df/dVDD of f_ss at code 7, vtune 0.9 V |
@@ -667,36 +705,39 @@ Transients of the macro use trapezoidal steps of at most 0.2 ps from the
 operating point, so the stress rows (vce and lv_stress) are measured in
 steady operation; the power-up is covered by the supply rise time of
 section 3. The tailop bench ramps the tail block from zero supply with
-gear steps of at most 1 ns.
+gear steps of at most 1 ns, and then steps the load on vbn from the
+operating point in 5 ps steps.
 The even-mode start puts 1 mV on both core emitters. Because the drawn cells
 are not exactly symmetric, that start also seeds the odd mode, so the even
 mode is judged only until the odd mode has grown to 1 mV. The bandsel bench
 took 126 s of CPU time at tt and the model bench 50 s at tt, each run alone.
-The whole of `.ci/run` on a clean clone took 95 CPU-minutes (13.4 minutes
-on 8 cores) at the commit whose figures this datasheet gives, with the
-negres_ss27 row's 30 samples added to the earlier 69 to 77 CPU-minutes.
+The whole of `.ci/run` on a clean clone took 111 CPU-minutes (18.4 minutes
+on 8 cores, beside a two-job tailop run) at the commit whose figures this
+datasheet gives. The run of the previous sign-off took 95 CPU-minutes. The
+third tran run at each corner, the crossing bench and the even-mode runs
+that drive each side alone were added since.
 
 Three planted faults are checked by the sign-off, each a patch applied to a
 copy of the design:
 
 | patch | fault | caught by |
 |-------|-------|-----------|
-| tests/faults/tail_miller_cap.patch | Miller capacitor of the tail drawn at a tenth of its side | ref_stability (55 % to 259 %, above 10 % at every corner) |
+| tests/faults/tail_miller_cap.patch | Miller capacitor of the tail drawn at a tenth of its side | ref_stability (167 % to 316 %, above 10 % at every corner) |
 | tests/faults/varactor_missing_via.patch | via stack from each unit's bias resistor to its base net left out in the drawn varactor | LVS of the varactor |
-| tests/faults/bank_bits_reversed.patch | code pins wired to the bank in reverse order at the top level | model (0.77 to 1.02 GHz, above 0.4 GHz at every corner) |
+| tests/faults/bank_bits_reversed.patch | code pins wired to the bank in reverse order at the top level | model (0.77 to 1.03 GHz, above 0.4 GHz at every corner) |
 
 The rows and parts that stand open in `signoff/pending`, which CI prints,
 are listed below with their reasons.
 
 | item | reason |
 |------|--------|
-| coverage | out of reach after four recorded attempts (design failures 12, 16, 19, 20 and 29), best -2.68 GHz at ss, 125 C; the band set spans 1.2 to 1.7 % against a corner spread of about 8 %. signoff reads the lock's out_of_reach records as file paths, so the row shows as an error |
+| coverage | out of reach after four recorded attempts (design failures 12, 16, 19, 20 and 29), best -2.57 GHz at ss, 125 C; the band set spans 1.2 to 1.7 % against a corner spread of about 8 %. signoff reads the lock's out_of_reach records as file paths, so the row shows as an error |
 | main | missed at ss, ff and ss_cold for the same cause; met at tt (main_tt) |
 | wiring | the varactor's branch passes a third of the coil, and the core's wiring to its farthest base, the varactor's plate and its collector strap pass a tenth (section 4.1) |
 
 Not run: mismatch at corners other than ss beyond the sign-off's 30 samples,
 resistance extraction, any check of the assembled macro's layout, and a
 noise simulation of the oscillating circuit (the phase noise is the estimate
-of section 8). The stretch row pushing is printed and missed (1.26 GHz/V at
+of section 8). The stretch row pushing is printed and missed (1.23 GHz/V at
 ss). The wiring's inductance is estimated by hand from the drawings, not
 extracted.
