@@ -3,20 +3,18 @@
 * Macro split at the core bases for Y_core and Y_tank
 * ============================================================================
 * Zero-volt sources in the base leads read the core current. The AC current
-* pair drives the tank differentially (cmode = 0) or in common mode
-* (cmode = 1). Both carry no DC, so the operating point is the macro's.
+* pair drives the tank differentially, or one side alone when inp and inn
+* are set. Both carry no DC, so the operating point is the macro's.
 
 .include spice/howlo.spice
 .include benches/drive.inc
 
-.param cmode = 0
 xcore  vdd bp bn ep en 0                                 core
 xtank  vdd 0 iref vtune b0 b1 b2 b3 outp outn tp tn ep en  howlo_tank
 vip    tp  bp  dc 0
 vin    tn  bn  dc 0
-* inp and inn override the pair to drive one side alone.
 .param inp = 0.5
-.param inn = 'cmode - 0.5'
+.param inn = -0.5
 iacp   0   tp  dc 0 ac {inp}
 iacn   0   tn  dc 0 ac {inn}
 

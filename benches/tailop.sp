@@ -174,7 +174,8 @@ let vbn_final = v(vbn)[44000]
 
 * A ring that rides on the slow recovery never passes the final value, so
 * the largest fall after any rebound counts as well.
-let k         = 4000 + k_low
+let k_ring    = 4000 + k_low
+let k         = k_ring
 let k_end     = k + 12000
 let top       = vbn_low
 let fall      = 0
@@ -187,7 +188,6 @@ while k < k_end
   end
   let k = k + 1
 end
-let k_ring    = 4000 + k_low
 set ring_from = "$&k_ring"
 let above     = 100*(vecmax(v(vbn)[$ring_from,44000]) - vbn_final)/(vbn_final - vbn_low)
 let ring      = 100*fall/vbn_dip

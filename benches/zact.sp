@@ -30,7 +30,6 @@ echo $codes > zact_codes.txt
 foreach c $codes
   foreach end 0 1
     alterparam code = $c
-    alterparam cmode = 0
     if $end eq 0
       alterparam vtune = 0.2
     else
